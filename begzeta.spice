@@ -14,17 +14,17 @@
 * cascoded pull-down (nd) in pa_switch -> gate; gp also -> the comparator, which makes its sampling
 * window from it
 xdrv  lo en gp nd vlo vss driver
-xsw   gp nd gate drain vlo vgd vss pa_switch
+xsw   gp nd gate drain ts vlo vgd vss pa_switch
 * shunt capacitor bank on the drain, bits at vgd level
 xbank drain b0 b1 b2 b3 vss pa_bank
 * bank-bit level shifters: four repeated instances of the static shifter (the bits are static within
 * a step)
-xlsb0 c0 b0 vlo vgd vss lvlshift
-xlsb1 c1 b1 vlo vgd vss lvlshift
-xlsb2 c2 b2 vlo vgd vss lvlshift
-xlsb3 c3 b3 vlo vgd vss lvlshift
+xlsb0 c0 b0 vlo vgd vss bankshift
+xlsb1 c1 b1 vlo vgd vss bankshift
+xlsb2 c2 b2 vlo vgd vss bankshift
+xlsb3 c3 b3 vlo vgd vss bankshift
 * turn-on voltage comparator: samples drain at each turn-on against 8 % of vdd, decides once per clk cycle
-xcmp  drain vdd gp clk cmp vlo vgd vss comparator
+xcmp  drain vdd ts nd clk cmp vlo vgd vss comparator
 * Estimated wire loads (kit cparasitic), replaced by extraction once the cells are drawn.
 * Each is a route length times ~0.1 fF/um for a 1-2 um wide metal track over substrate.
 * gp: ~100 um, wide track from the driver to the last stage's pull-up gates, and ~100 um of narrow
@@ -38,11 +38,8 @@ xcw_gate  gate vss cparasitic c=20f
 xcw_clk  clk vss cparasitic c=8f
 * drain: ~150 um of wide strap from the switch to the bank and the pad
 xcw_drain drain vss cparasitic c=20f
-* bank bits: ~100 um each from the level shifters to the bank switches
-xcw_b0 b0 vss cparasitic c=8f
-xcw_b1 b1 vss cparasitic c=8f
-xcw_b2 b2 vss cparasitic c=8f
-xcw_b3 b3 vss cparasitic c=8f
+* ts: ~50 um from the gate sense to the comparator's window gate
+xcw_ts  ts vss cparasitic c=5f
 * cmp: ~100 um to the logic
 xcw_cmp cmp vss cparasitic c=8f
 .ends begzeta

@@ -35,8 +35,8 @@ xenbuf en en_r vlob 0 sg13g2_buf_1
 
 * ---- the gate path -----------------------------------------------------------------------------
 xdrv lo en gp nd vlo 0 driver
-xsw  gp nd gate drain vlo vgd 0 pa_switch
-xcmp drain vdd gp 0 cmpout vlo vgd 0 comparator
+xsw  gp nd gate drain ts vlo vgd 0 pa_switch
+xcmp drain vdd ts nd 0 cmpout vlo vgd 0 comparator
 * the top's estimated wire loads on the same nets
 xcw_gp    gp    0 cparasitic c=20f
 xcw_nd    nd    0 cparasitic c=10f

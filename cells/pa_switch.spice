@@ -12,7 +12,7 @@
 * areas and perimeters from w and ng.
 * en low holds gate low whenever vlo is present. vlo absent: gp and nd sit at 0 V, the pull-up is on
 * and the pull-down off, so gate is not held low (open: design-review finding DR-6).
-.subckt pa_switch gp nd gate drain vlo vgd vss
+.subckt pa_switch gp nd gate drain ts vlo vgd vss
 * ---- the switch ------------------------------------------------------------------------------------
 * W = 1000 um: Ron = 2670 ohm*um / 1000 um = 2.7 ohm at tt with the gate at 1.65 V (class-E load
 * study); Cd ~0.4 pF. Ten repeated instances of 100 um (12 fingers of 8.3 um): the kit's thick-oxide
@@ -90,4 +90,8 @@ XMlc23 gate vlo xn vss sg13_hv_nmos w=64u l=0.45u ng=8
 XMlc24 gate vlo xn vss sg13_hv_nmos w=64u l=0.45u ng=8
 XMlc25 gate vlo xn vss sg13_hv_nmos w=64u l=0.45u ng=8
 XMlc26 gate vlo xn vss sg13_hv_nmos w=64u l=0.45u ng=8
+* gate sense: the gate passed to ts through a thick-oxide NMOS whose own gate sits at vgd, so ts
+* follows the gate up to vgd minus a threshold (below vlo at every supply pairing); 60 um keeps ts
+* within a few ps of the gate into the comparator's window gate
+XMsense ts vgd gate vss sg13_hv_nmos w=60u l=0.45u ng=12
 .ends pa_switch

@@ -1,71 +1,142 @@
-Design review cases
-===================
+Design review
+=============
 
-Cases from the second review of the plan that held for it, each in short, with what the
-design does about it now. The project's review table of the first round (findings DR-1 to
-DR-11) is in the review table of the design notes (docs/review.md).
+Each finding of the design reviews is listed with its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. DR-1 to DR-11 come from the review of the
+plan before the first circuit, cases R2-1 to R2-4 from the review of its second design, DR-12 to
+DR-19 from the review after the first cut ran at every corner, and R3-1 onward from the review of
+the re-sized core. "Chain" is the chain bench (`signoff run signoff/begzeta.toml`, every corner);
+a status of open means the row or budget is still missed and is on the pending list.
 
-1. Sampling clock polarity against the skew budget
---------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 7 31 8 30 24
 
-The last HV stage inverts, so ``gate`` = NOT ``gin``; a replica driven by ``gin`` gives
-``sg`` = NOT ``gin``, which rises with ``gate``: the sampler would track while the switch is on
-and hold at turn-off. An extra inverter corrects the polarity but opens the sampler a whole HV
-stage late (tens of ps, varying with corner) against +-5 ps.
-
-Now: the sampling clock no longer comes from ``gin``, a replica of the last stage or a level
-shifter. The driver is all LV on vlo; ``gp`` and ``nd`` drive the last stage's pull-up and
-pull-down in ``pa_switch`` (``gate`` rises as ``gp`` falls). The comparator makes its own
-sampling window at vlo level from ``gp``, the last LV node before the gate: ``sg`` = NOR(``gp``,
-``gp`` inverted three times), high from ``gp`` falling until three LV inverter delays later, which
-the inverters' size puts at the gate's 0.7 V crossing (+2 ps at tt in fixed-code runs of the whole
-core). The samplers are LV NMOS behind a thick-oxide clamp, so the window needs no level shift and
-has LV edges. Two earlier fixes were built and replaced: a complementary ``ginb`` through a matched
-copy of the HV taper with the replica driven from it (+0.5 ps at tt), and ``sg`` from the LV taper
-through a level shifter (-21 ps in the chain at tt, falling over ~60 ps: the reading then had
-nothing to do with the drain; design failures, entry 20). Ports now: ``driver in en gp nd vlo
-vss``, ``pa_switch gp nd gate drain vlo vgd vss``, ``comparator drain vdd gp clk out vlo vgd vss``
-(the plan's port lists differ). Over corners the LV line and the thick-oxide pull-up move apart
-(driver bench with a 25 ohm drain load: +36 ps at ss_hot, +41 ps at ss_cold, +5 ps at ff_cold), so
-the +-5 ps budget is still open over corners. Tried first: ``sg`` from ``gin`` through two
-inverters gave +17 to +105 ps (design failures, entry 4).
-
-2. Model equations for the tuned DC feed
-----------------------------------------
-
-Raab's idealised analysis assumes a constant feed current (an RF choke). With the finite DC feed
-of the baseline, the choke equations put Pout 0.55 to 1.4 dB low and the turn-on voltage far off,
-and no row compares the turn-on voltage, so a model fitted on Pout alone would give the datasheet
-and the logic bench a wrong tuning curve.
-
-Now: the model is not built yet. Its rule, on the pending list under the model bench: the
-finite-DC-feed class-E solution with the feed inductance as a parameter and its current as a
-state, and a model bench that compares the turn-on voltage with the transistor runs as well as
-Pout.
-
-3. The literal C1 and the drain capacitance
--------------------------------------------
-
-The specification sets C1 = Pout/(pi w VDD^2), the RF-choke value (about 0.26 pF), and asks the
-switch's drain capacitance to stay below half of it. The plan's tuned feed and the reading of C1
-as the total shunt capacitance at zero-voltage switching let a much larger switch pass cd_share
-while it misses the written requirement.
-
-Now: the project's configuration has a row ``cd_spec_share`` (the chain's Cd over the literal
-Pout/(pi w VDD^2), at most 0.5) beside ``cd_share``. The 1000 um switch misses it by far (its
-drain capacitance is above the whole literal C1); it stands on the pending list with its figure.
-The finite feed stays the baseline on the strength of the topology comparison in the design
-notes (section Load and switch); if the customer holds to the choke, the switch, bank and load
-are resized.
-
-4. ``start``: clock domain and shape
-------------------------------------
-
-``start`` comes from a burst controller on another clock and may change at a ``clk`` edge, and
-a user may hold it high for the whole burst; a search that acts on its level restarts after
-``done`` and steps the bank during the packet.
-
-Now: ``start`` is an asynchronous level held for at least two ``clk`` cycles; the search takes it
-through two flops and acts only on its rising edge (``rtl/begzeta_search.sv``). The logic bench
-``tests/logic/tb_search.sv`` holds ``start`` high to the end of each burst and checks that the
-search neither restarts nor moves the code ("start held high re-triggered").
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DR-1
+     - Sampler clocked from a node in phase with the switch: it tracks while the switch is on and
+       the search ends at code 0 or 15.
+     - high
+     - The sampler's gate ``sg`` falls as the switch's own gate rises (gate sense in pa_switch).
+     - Chain: skew_ps and code_error_lsb at every corner; the chain figure shows gate, sg, drain.
+   * - DR-2
+     - Sampling 12 ps early reads the whole 8 % threshold; a slow sampler lags the drain.
+     - high
+     - Turn-on instant defined once (gate through 0.7 V); sampling instant from an HV sense device
+       on ``gate``; skew budget +-5 ps.
+     - Chain: skew_ps at every corner; sampler bench: decision against the set turn-on voltage.
+   * - DR-3
+     - An all-HV driver at 1.5 V cannot make a square 2.44 GHz gate at ss_cold.
+     - high
+     - LV taper on vlo; LV pull-down under an HV cascode; small thick-oxide pull-up.
+     - Driver bench at every corner: rise_ps, fall_ps, gate swing, duty_pct.
+   * - DR-4
+     - The choke's Q as a series resistor puts its RF loss in the DC path.
+     - medium
+     - Feed modelled as DC resistance w*L/(3Q) with a parallel 1.5*Q*w*L.
+     - load_q bench: Q 15.0 of each inductor, 1.89 ohm DC of the choke (tt, schematic).
+   * - DR-5
+     - ``gate`` internal to a drawn block cannot be probed.
+     - medium
+     - ``gate`` and ``drain`` are ports of pa_switch, labelled once drawn.
+     - Chain probes ``gate`` through the top at every corner.
+   * - DR-6
+     - No idle or power-up state: the choke kicks at burst start.
+     - high
+     - ``en`` low holds the gate low; each chain run starts from idle; vlo-low detector (DR-14).
+     - Chain: vds_peak_v over every forced-code run from idle and the search run.
+   * - DR-7
+     - The level shifter's worst case is HV sf, not ss.
+     - medium
+     - Shifters sized at sf 0 C with vlo 1.08 and vgd 1.8.
+     - ``make crossings``: driver bench at sf_cold and fs_hot (design notes, section Crossings).
+   * - DR-8
+     - Bank ends and band edges untested; code_ref undefined below code 0.
+     - high
+     - code_ref fails its measure when no code is below 8 %; saturated printed; bank spanned over
+       the corners.
+     - tests/test_measure_chain.py; chain at every corner; ``make crossings`` at 2.40 and 2.48 GHz.
+   * - DR-9
+     - Ron*Cd rules out the RF-choke class E at ss.
+     - high
+     - Withdrawn by DR-17: the RF choke is the specified load; the out-of-reach rows carry their
+       analysis.
+     - Load study (``make study``); attempts records for pout and cd_share.
+   * - DR-10
+     - The bank's off switches were not budgeted.
+     - medium
+     - Off residual budgeted; unit switch sized for Q >= 15 at ss_hot.
+     - pa_bank configuration: unit_q at every corner on the extracted bank; chain prints
+       cbank_ff_K and qbank_K.
+   * - DR-11
+     - CI time did not add up.
+     - medium
+     - Chain as 16 short forced-code runs beside one search run; one ramp per mismatch sample.
+     - CPU time of each bench and the CI wall time in the README.
+   * - R2-1
+     - Sampling clock from ``gin`` through a replica has the wrong polarity or a whole HV stage of
+       delay.
+     - high
+     - The sampling instant comes from the switch's own gate (DR-15).
+     - Chain: skew_ps at every corner.
+   * - R2-2
+     - Model equations of the RF choke applied to a finite feed put Pout 0.5 to 1.4 dB off.
+     - medium
+     - The model takes the feed inductance as a parameter and its current as a state.
+     - Model bench (pending, with the model).
+   * - R2-3
+     - The literal C1 against the drain capacitance: a large switch passes a ZVS-based reading.
+     - medium
+     - cd_share holds Cd against Pout/(pi w VDD^2); the ZVS share is printed beside it.
+     - Chain: cd_share and zvs_share at every corner; attempts record.
+   * - R2-4
+     - ``start`` from another clock domain, held high: the search restarts.
+     - medium
+     - Two-flop synchroniser and rising-edge detect on ``start``.
+     - tests/logic/tb_search.sv (``make logic``).
+   * - DR-12
+     - The gate path draws more than the drain; pdc bounds the switch width.
+     - high
+     - Switch width chosen for pdc at tt; small pull-up, fast pull-down; gate-path power measured.
+     - Driver bench: pvgd_mw, pvlo_mw and gate_power_ratio at every corner; chain: pdc_mw at tt.
+   * - DR-13
+     - The pull-up's off state rests on vgd - vlo; at vgd 1.8 with vlo 1.08 it conducts.
+     - high
+     - Cross-coupled ``lvlshift`` in the gate path: the pull-up's gate goes to vgd when off.
+     - Driver bench at sf_cold (vgd 1.8, vlo 1.08) in ``make crossings``: shoot_ma.
+   * - DR-14
+     - With vlo absent the switch is held on through the choke.
+     - high
+     - vgd-powered vlo-low detector clamps the gate and holds the pull-up off.
+     - powerup bench: ivdd_ua, ivgd_ua, vds_peak_v, gate_max_v.
+   * - DR-15
+     - The sampling window from an LV delay line drifts +36 to +41 ps at ss.
+     - high
+     - HV sense device on ``gate`` discharging a node precharged to vlo; LV inverter closes the
+       sampler.
+     - Chain: skew_ps at every corner; sampler bench.
+   * - DR-16
+     - Pout and code_ref at ss_hot with real edges: the ZVS point leaves the bank.
+     - high
+     - Load study rerun with real edges; bank span chosen over the corners; pout at ss_hot
+       analysed as out of reach.
+     - Chain at every corner: code_ref, pout_dbm; ``make study``; attempts record for pout.
+   * - DR-17
+     - The finite feed departs from the specified RF choke; cd_share read C1 as the ZVS value.
+     - high
+     - RF-choke load; cd_share against the literal C1.
+     - benches/load.spice; chain: cd_share; attempts record for cd_share.
+   * - DR-18
+     - Overall efficiency at ss_hot is bounded by the gate's own charge.
+     - high
+     - None with a hard-switched gate; a resonant gate studied.
+     - ``make study-resonant``; attempts record for efficiency.
+   * - DR-19
+     - The chain and the mismatch run at their first-cut cost do not fit CI.
+     - medium
+     - Chain as a command bench of short runs, three at a time; one short ramp per offset sample.
+     - CPU time of each bench and CI wall time in the README.

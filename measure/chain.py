@@ -1,18 +1,12 @@
-"""The chain bench's figures, from the files the chain deck writes in its run folder.
+"""The chain bench's figures, from the runs that benches/chain.sh leaves in its run folder.
 
     python3 -m measure.chain [--dir RUN_FOLDER] [--f0 HZ]
 
-RUN_FOLDER defaults to $SIGNOFF_DIR. Prints one `name = number` line per figure and exits 1,
-with a line on stderr for each figure that could not be measured, when any could not.
-
-Timeline of the deck, in LO periods T = 1/f0 (architecture, section Benches; DR-11):
-  0 .. 10 T                 idle, en low
-  10 T + 40 k T .. + 40 T   sweep: code k forced, k = 0 .. 15
-  650 T                     force_en falls;  660 T: start rises; the search raises done
-  done .. end of run        the window at the searched code
-Each figure is taken over the last 16 whole LO cycles of its window (measure/cycles.py). The
-step windows come from T; the start, done and end instants and the code held in each window are
-read from the waveforms.
+RUN_FOLDER holds code_K.dat for K = 0 .. 15 (the forced-code runs), search.dat (the search and
+the window at its code) and ac.dat (the small-signal capacitances); it defaults to $SIGNOFF_DIR.
+Each run starts with IDLE_CYCLES LO cycles of idle (en low). Prints one `name = number` line per
+figure. A figure that cannot be measured is named on stderr with its reason and not printed; an
+input that is missing or garbled fails the whole run (exit 1).
 """
 import argparse
 import math
@@ -24,22 +18,22 @@ import numpy as np
 
 from . import MeasureError
 from . import cycles
-from .waveform import N_CODES, read_ac, read_chain
+from .waveform import CHAIN_COLUMNS, N_CODES, SEARCH_COLUMNS, read_ac, read_chain
 
-F0 = 2.44e9                 # Hz: the LO frequency of the chain deck
-IDLE_CYCLES = 10            # LO cycles of idle before en rises
-STEP_CYCLES = 40            # LO cycles per forced code in the sweep
-FORCE_END_CYCLES = 650      # force_en falls: the sweep ends
-VON_THRESHOLD_PCT = 8.0     # the comparator's threshold, % of VDD: code_ref's criterion
+F0 = 2.44e9
+IDLE_CYCLES = 10
+VON_THRESHOLD_PCT = 8.0
 MIN_ROWS_PER_CYCLE = 20     # a coarser grid cannot place a 0.7 V crossing to a few ps
 MAX_CAP_F = 1e-9            # F: far above any shunt capacitance of this core
-RAILS = (("vdd", "ivdd"), ("vgd", "ivgd"), ("vlo", "ivlo"))   # the IP's three supplies
+RAILS = (("vdd", "ivdd"), ("vgd", "ivgd"), ("vlo", "ivlo"))
 
-# printed in this order; then per code: von_pct_K, cbank_ff_K, qbank_K
-FIGURES = ("pout_dbm", "pdc_mw", "eff_pct", "drain_eff_pct", "von_pct", "von_mid_pct", "code_ref",
-           "code_search", "code_error_lsb", "saturated", "vds_peak_v", "cd_ff", "c1_ff",
-           "cd_share", "cd_spec_share", "skew_ps", "duty_pct")
-INTEGER_FIGURES = {"code_ref", "code_search", "code_error_lsb", "saturated"}
+
+FIGURES = ("pout_dbm", "pdc_mw", "pvgd_mw", "pvlo_mw", "eff_pct", "drain_eff_pct", "von_pct",
+           "von_mid_pct", "code_ref", "code_search", "code_cmp", "code_error_lsb", "saturated",
+           "vds_peak_v", "cd_ff", "c1_ff", "cd_share", "zvs_share", "skew_ps", "duty_pct")
+PER_CODE = ("von_pct", "pout_dbm", "cmp", "cbank_ff", "qbank")
+INTEGER_FIGURES = {"code_ref", "code_search", "code_cmp", "code_error_lsb", "saturated"} \
+    | {f"cmp_{k}" for k in range(N_CODES)}
 
 
 def code_at(wf, instants):
@@ -59,6 +53,20 @@ def first_rise_after(wf, name, t_after):
     return rises[0] if rises.size else None
 
 
+def check_grid(wf, what, f0):
+    t = wf["time"]
+    if t.size < MIN_ROWS_PER_CYCLE * t[-1] * f0:
+        raise MeasureError(f"{what}: too few rows: {t.size} for {t[-1] * f0:.0f} LO cycles "
+                           f"(at least {MIN_ROWS_PER_CYCLE} a cycle)")
+
+
+def window(wf, t_from, what, f0):
+    """The last whole LO cycles of a run after t_from."""
+    check_grid(wf, what, f0)
+    turn_ons = cycles.turn_on_instants(wf["time"], wf["gate"])
+    return cycles.whole_cycles(turn_ons, t_from, wf["time"][-1], what, 1.0 / f0)
+
+
 def turn_on_pct(wf, cyc):
     """Mean drain voltage at the turn-on instants closing the cycles, % of the mean v(vdd)."""
     t = wf["time"]
@@ -66,36 +74,39 @@ def turn_on_pct(wf, cyc):
     return 100.0 * np.interp(cyc[1:], t, wf["drain"]).mean() / vdd
 
 
-def sweep(wf, turn_ons, f0):
-    """von_pct_K at each forced code K; fails if the code pins did not hold K in its cycles."""
-    period = 1.0 / f0
-    figures = {}
-    for k in range(N_CODES):
-        a = (IDLE_CYCLES + STEP_CYCLES * k) * period
-        cyc = cycles.whole_cycles(turn_ons, a, a + STEP_CYCLES * period, f"sweep code {k}",
-                                  period)
-        held = code_at(wf, cyc)
-        if np.any(held != k):
-            raise MeasureError(f"sweep code {k}: the code pins read {held[held != k][0]} in its "
-                               f"cycles at {cyc[0] * 1e9:.3f} ns: the forced code did not hold")
-        figures[f"von_pct_{k}"] = turn_on_pct(wf, cyc)
-    figures["von_mid_pct"] = figures["von_pct_8"]
-    return figures
+def power_figures(wf, cyc, f0):
+    """Pout, each rail's DC power and the efficiencies over the window's cycles."""
+    t, a, b = wf["time"], cyc[0], cyc[-1]
+    pout = cycles.power_into_load(cycles.fourier_amplitude(t, wf["out"], a, b, f0))
+    rail = {v: cycles.mean(t, wf[v] * wf[i], a, b) for v, i in RAILS}
+    pdc = sum(rail.values())
+    if pout <= 0 or pdc <= 0 or rail["vdd"] <= 0:
+        raise MeasureError(f"Pout {pout:g} W, DC power {pdc:g} W, vdd's {rail['vdd']:g} W: "
+                           "no power to measure")
+    return {"pout_w": pout, "vdd_v": cycles.mean(t, wf["vdd"], a, b),
+            "pout_dbm": 10.0 * math.log10(pout / 1e-3), "pdc_mw": pdc * 1e3,
+            "pvgd_mw": rail["vgd"] * 1e3, "pvlo_mw": rail["vlo"] * 1e3,
+            "eff_pct": 100.0 * pout / pdc, "drain_eff_pct": 100.0 * pout / rail["vdd"]}
 
 
-def code_ref(von):
-    """The largest code whose sweep turn-on voltage is below the threshold (DR-8: none fails)."""
-    below = [k for k in range(N_CODES) if von[k] < VON_THRESHOLD_PCT]
-    if not below:
-        raise MeasureError(f"code_ref: no code has a turn-on voltage below {VON_THRESHOLD_PCT} % "
-                           f"of VDD (lowest {min(von.values()):.3g} %): the bank cannot reach "
-                           "zero-voltage switching")
-    return max(below)
+def forced(wf, k, f0):
+    """Figures of the run at forced code k; fails if the code pins did not hold k."""
+    what = f"code {k}"
+    cyc = window(wf, IDLE_CYCLES / f0, what, f0)
+    held = code_at(wf, cyc)
+    if np.any(held != k):
+        raise MeasureError(f"{what}: the code pins read {held[held != k][0]} at "
+                           f"{cyc[0] * 1e9:.3f} ns: the forced code did not hold")
+    power = power_figures(wf, cyc, f0)
+    t = wf["time"]
+    return {f"von_pct_{k}": turn_on_pct(wf, cyc), f"pout_dbm_{k}": power["pout_dbm"],
+            f"cmp_{k}": int(wf["cmp"][-1] > wf["vlo"][-1] / 2),
+            f"vds_peak_v_{k}": float(np.max(wf["drain"][t <= cyc[-1]]))}
 
 
-def final_window(wf, turn_ons, f0):
-    """The searched code and the figures of the last 16 whole LO cycles of the run, and a message
-    for each figure that cannot be measured there."""
+def searched(wf, f0):
+    """The searched code and the figures of the window at it, and a message for each figure
+    that cannot be measured there."""
     t = wf["time"]
     t_start = first_rise_after(wf, "start", t[0])
     if t_start is None:
@@ -106,36 +117,22 @@ def final_window(wf, turn_ons, f0):
                            "finish (is the compiled search linked into the run folder?)")
     if wf["done"][-1] < wf["vlo"][-1] / 2:
         raise MeasureError("code_search: done is low at the end of the run")
-    cyc = cycles.whole_cycles(turn_ons, t_done, t[-1], "final window", 1.0 / f0)
-    if np.any(np.interp(cyc, t, wf["force_en"]) > np.interp(cyc, t, wf["vlo"]) / 2):
-        raise MeasureError("final window: force_en is high: the code is forced, not searched")
+    cyc = window(wf, t_done, "search window", f0)
     code = int(code_at(wf, t[-1:])[0])
     held = code_at(wf, cyc)
     if np.any(held != code):
-        raise MeasureError(f"final window: the code pins moved ({held[held != code][0]} against "
-                           f"{code} at the end): no steady window at the searched code")
-    a, b = cyc[0], cyc[-1]
+        raise MeasureError(f"search window: the code pins moved ({held[held != code][0]} "
+                           f"against {code} at the end): no steady window at the searched code")
     figures = {"code_search": code, "saturated": int(code in (0, N_CODES - 1)),
-               "von_pct": turn_on_pct(wf, cyc)}
+               "von_pct": turn_on_pct(wf, cyc), "vds_peak_v_search": float(np.max(wf["drain"]))}
     errors = []
-    pout = cycles.power_into_load(cycles.fourier_amplitude(t, wf["out"], a, b, f0))
-    rail_w = {v: cycles.mean(t, wf[v] * wf[i], a, b) for v, i in RAILS}
-    pdc = sum(rail_w.values())
-    if pout <= 0 or pdc <= 0 or rail_w["vdd"] <= 0:
-        errors.append(f"pout_dbm, pdc_mw: final window: Pout {pout:g} W, DC power {pdc:g} W, "
-                      f"vdd's {rail_w['vdd']:g} W: no power to measure")
-    else:
-        figures.update({
-            "pout_w": pout,
-            "vdd_v": cycles.mean(t, wf["vdd"], a, b),
-            "pout_dbm": 10.0 * math.log10(pout / 1e-3),
-            "pdc_mw": pdc * 1e3,
-            "eff_pct": 100.0 * pout / pdc,
-            "drain_eff_pct": 100.0 * pout / rail_w["vdd"],
-        })
     try:
-        skew = cycles.nearest(cycles.crossings(t, wf["sg"], cycles.TURN_ON_V, "fall"), cyc[1:],
-                              0.25 / f0, f"skew_ps: sg falling through {cycles.TURN_ON_V} V")
+        figures.update(power_figures(wf, cyc, f0))
+    except MeasureError as err:
+        errors.append(f"pout_dbm, pdc_mw: search window: {err}")
+    try:
+        closes = cycles.crossings(t, wf["sg"], wf["vlo"] / 2, "fall")
+        skew = cycles.nearest(closes, cyc[1:], 0.25 / f0, "skew_ps: sg falling through vlo/2")
         figures["skew_ps"] = float(np.mean(skew)) * 1e12
     except MeasureError as err:
         errors.append(str(err))
@@ -143,6 +140,16 @@ def final_window(wf, turn_ons, f0):
             / (cyc[j + 1] - cyc[j]) for j in range(cyc.size - 1)]
     figures["duty_pct"] = 100.0 * float(np.mean(duty))
     return figures, errors
+
+
+def code_ref(von):
+    """The largest code whose turn-on voltage is below the threshold (none fails)."""
+    below = [k for k in range(N_CODES) if von[k] < VON_THRESHOLD_PCT]
+    if not below:
+        raise MeasureError(f"code_ref: no code has a turn-on voltage below {VON_THRESHOLD_PCT} % "
+                           f"of VDD (lowest {min(von.values()):.3g} %): the bank cannot reach "
+                           "zero-voltage switching")
+    return max(below)
 
 
 def check_ac(ac):
@@ -157,41 +164,24 @@ def check_ac(ac):
             raise MeasureError(f"ac.dat: {name} = {ac[name]:g}: a bank's Q must be positive")
 
 
-def measure_chain(wf, ac, f0=F0):
-    """All figures that can be measured, and a message for each that cannot."""
+def measure_chain(code_runs, search, ac, f0=F0):
+    """All figures that can be measured, and a message for each that cannot. code_runs maps each
+    code to its run's waveforms."""
     figures, errors = {}, []
-    t = wf["time"]
-    period = 1.0 / f0
-    sweep_end = FORCE_END_CYCLES * period
-    if t[-1] < sweep_end:
-        return figures, [f"chain.dat: the run ends at {t[-1] * 1e9:.3f} ns, before the sweep "
-                         f"ends at {sweep_end * 1e9:.3f} ns: the run was cut short"]
-    if t.size < MIN_ROWS_PER_CYCLE * t[-1] / period:
-        return figures, [f"chain.dat: too few rows: {t.size} for {t[-1] / period:.0f} LO cycles "
-                         f"(at least {MIN_ROWS_PER_CYCLE} a cycle)"]
-    turn_ons = cycles.turn_on_instants(t, wf["gate"])
-
-    figures["vds_peak_v"] = float(np.max(wf["drain"]))
     figures["cd_ff"] = ac["cd_f"] * 1e15
     for k in range(N_CODES):
         figures[f"cbank_ff_{k}"] = ac[f"cbank_f_{k}"] * 1e15
         figures[f"qbank_{k}"] = ac[f"qbank_{k}"]
-
-    try:
-        figures.update(sweep(wf, turn_ons, f0))
-    except MeasureError as err:
-        errors.append(str(err))
-    try:
-        final, final_errors = final_window(wf, turn_ons, f0)
-        figures.update(final)
-        errors += final_errors
-    except MeasureError as err:
-        errors.append(str(err))
-    if "von_pct_0" in figures:
         try:
-            figures["code_ref"] = code_ref({k: figures[f"von_pct_{k}"] for k in range(N_CODES)})
+            figures.update(forced(code_runs[k], k, f0))
         except MeasureError as err:
             errors.append(str(err))
+    try:
+        found, found_errors = searched(search, f0)
+        figures.update(found)
+        errors += found_errors
+    except MeasureError as err:
+        errors.append(str(err))
 
     def needs(name, *inputs):
         lacking = [i for i in inputs if i not in figures]
@@ -199,23 +189,38 @@ def measure_chain(wf, ac, f0=F0):
             errors.append(f"{name}: not measured, needs {', '.join(lacking)}")
         return not lacking
 
+    von_names = [f"von_pct_{k}" for k in range(N_CODES)]
+    peaks = [f"vds_peak_v_{k}" for k in range(N_CODES)] + ["vds_peak_v_search"]
+    if needs("vds_peak_v", *peaks):
+        figures["vds_peak_v"] = max(figures[p] for p in peaks)
+    if needs("von_mid_pct", "von_pct_8"):
+        figures["von_mid_pct"] = figures["von_pct_8"]
+    if needs("code_ref", *von_names):
+        try:
+            figures["code_ref"] = code_ref({k: figures[f"von_pct_{k}"] for k in range(N_CODES)})
+        except MeasureError as err:
+            errors.append(str(err))
+    cmp_names = [f"cmp_{k}" for k in range(N_CODES)]
+    if needs("code_cmp", *cmp_names):
+        below = [k for k in range(N_CODES) if figures[f"cmp_{k}"]]
+        if below:
+            figures["code_cmp"] = max(below)
+        else:
+            errors.append("code_cmp: the comparator said 'above' at every forced code")
     if needs("code_error_lsb", "code_ref", "code_search"):
         figures["code_error_lsb"] = abs(figures["code_search"] - figures["code_ref"])
-    if needs("c1_ff", "code_ref"):
-        c1 = ac["cd_f"] + ac[f"cbank_f_{figures['code_ref']}"]
+    if needs("zvs_share", "code_ref"):
+        figures["zvs_share"] = ac["cd_f"] / (ac["cd_f"] + ac[f"cbank_f_{figures['code_ref']}"])
+    if needs("cd_share", "pout_dbm"):
+        # the specification's C1 = Pout / (pi w VDD^2), Pout and VDD of the search window
+        c1 = figures["pout_w"] / (math.pi * 2 * math.pi * f0 * figures["vdd_v"] ** 2)
         figures["c1_ff"] = c1 * 1e15
         figures["cd_share"] = ac["cd_f"] / c1
-    if needs("cd_spec_share", "pout_dbm"):
-        # the specification's literal C1: the RF-choke class E's Pout / (pi w VDD^2)
-        w = 2 * math.pi * f0
-        figures["cd_spec_share"] = ac["cd_f"] / (figures["pout_w"] / (math.pi * w
-                                                                       * figures["vdd_v"] ** 2))
     return figures, errors
 
 
 def format_figures(figures):
-    names = list(FIGURES) + [f"{p}_{k}" for k in range(N_CODES)
-                             for p in ("von_pct", "cbank_ff", "qbank")]
+    names = list(FIGURES) + [f"{p}_{k}" for k in range(N_CODES) for p in PER_CODE]
     lines = []
     for name in names:
         if name in figures:
@@ -225,30 +230,35 @@ def format_figures(figures):
     return lines
 
 
+def read_runs(run):
+    code_runs = {k: read_chain(run / f"code_{k}.dat", CHAIN_COLUMNS) for k in range(N_CODES)}
+    search = read_chain(run / "search.dat", SEARCH_COLUMNS)
+    ac = read_ac(run / "ac.dat")
+    check_ac(ac)
+    return code_runs, search, ac
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.chain", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder holding chain.dat and ac.dat (default: $SIGNOFF_DIR)")
+                        help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--f0", type=float, default=F0, help="LO frequency in Hz (2.44e9)")
     args = parser.parse_args(argv)
     if not args.dir:
         print("measure.chain: no run folder: set SIGNOFF_DIR or give --dir", file=sys.stderr)
         return 2
-    run = Path(args.dir)
     try:
-        wf = read_chain(run / "chain.dat")
-        ac = read_ac(run / "ac.dat")
-        check_ac(ac)
+        code_runs, search, ac = read_runs(Path(args.dir))
     except MeasureError as err:
         print(f"measure.chain: {err}", file=sys.stderr)
         return 1
-    figures, errors = measure_chain(wf, ac, args.f0)
+    figures, errors = measure_chain(code_runs, search, ac, args.f0)
     for line in format_figures(figures):
         print(line)
     for err in errors:
-        print(f"measure.chain: {err}", file=sys.stderr)
-    return 1 if errors else 0
+        print(f"measure.chain: not measured: {err}", file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":

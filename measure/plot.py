@@ -1,10 +1,6 @@
-"""The datasheet's chain figure, from one chain run's chain.dat.
+"""The datasheet's chain figure from one chain bench's run folder, which it names on itself.
 
     python3 -m measure.plot RUN_FOLDER OUT.png --run "what made the run" [--f0 HZ]
-
-Left: drain, gate and sg over the last 3 LO cycles of the window at the searched code.
-Right: the sweep's turn-on voltage against code, the 8 % threshold, code_ref and the searched code.
-The figure says that it is generated, by this script, from which run.
 """
 import argparse
 import sys
@@ -14,25 +10,26 @@ import numpy as np
 
 from . import MeasureError
 from . import cycles
-from .chain import F0, VON_THRESHOLD_PCT, code_at, code_ref, first_rise_after, sweep
-from .waveform import N_CODES, read_chain
+from .chain import F0, VON_THRESHOLD_PCT, code_at, code_ref, first_rise_after, forced, read_runs
+from .waveform import N_CODES
 
 SHOWN_CYCLES = 3
 
 
-def chain_figure(wf, out_png, run, f0=F0):
+def chain_figure(code_runs, search, out_png, run, f0=F0):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    t = wf["time"]
-    turn_ons = cycles.turn_on_instants(t, wf["gate"])
-    von = sweep(wf, turn_ons, f0)
+    values = [forced(code_runs[k], k, f0)[f"von_pct_{k}"] for k in range(N_CODES)]
+    below = [forced(code_runs[k], k, f0)[f"cmp_{k}"] for k in range(N_CODES)]
+    wf, t = search, search["time"]
     t_start = first_rise_after(wf, "start", t[0])
     t_done = None if t_start is None else first_rise_after(wf, "done", t_start)
     if t_done is None:
         raise MeasureError("done never rose after start: no window at a searched code to show")
-    cyc = cycles.whole_cycles(turn_ons, t_done, t[-1], "final window", 1.0 / f0, n=SHOWN_CYCLES)
+    turn_ons = cycles.turn_on_instants(t, wf["gate"])
+    cyc = cycles.whole_cycles(turn_ons, t_done, t[-1], "search window", 1.0 / f0, n=SHOWN_CYCLES)
     a, b = cyc[0] - 0.1 / f0, cyc[-1]
     sel = (t >= a) & (t <= b)
     code_search = int(code_at(wf, t[-1:])[0])
@@ -51,8 +48,9 @@ def chain_figure(wf, out_png, run, f0=F0):
     left.grid(alpha=0.3)
 
     codes = np.arange(N_CODES)
-    values = [von[f"von_pct_{k}"] for k in codes]
     right.plot(codes, values, "o-", color="tab:red", ms=3, lw=1.0, label="turn-on voltage")
+    right.plot([k for k in codes if below[k]], [values[k] for k in codes if below[k]], "o",
+               color="tab:green", ms=6, mfc="none", label="comparator: below")
     right.axhline(VON_THRESHOLD_PCT, color="grey", ls="--", lw=0.8,
                   label=f"threshold {VON_THRESHOLD_PCT:g} %")
     try:
@@ -79,15 +77,15 @@ def chain_figure(wf, out_png, run, f0=F0):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.plot", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("run_folder", help="folder holding chain.dat")
+    parser.add_argument("run_folder", help="the chain bench's run folder")
     parser.add_argument("out_png")
     parser.add_argument("--run", required=True,
                         help="what made the run, written on the figure (e.g. the signoff command)")
     parser.add_argument("--f0", type=float, default=F0, help="LO frequency in Hz (2.44e9)")
     args = parser.parse_args(argv)
     try:
-        wf = read_chain(Path(args.run_folder) / "chain.dat")
-        chain_figure(wf, args.out_png, args.run, args.f0)
+        code_runs, search, _ = read_runs(Path(args.run_folder))
+        chain_figure(code_runs, search, args.out_png, args.run, args.f0)
     except MeasureError as err:
         print(f"measure.plot: {err}", file=sys.stderr)
         return 1

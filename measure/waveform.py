@@ -1,11 +1,7 @@
-"""Reading the chain deck's output files.
-
-chain.dat: ngspice `wrdata` with `set wr_singlescale` and `set wr_vecnames`: one header line of
-vector names (time first), then one row of numbers per time point; the time step is non-uniform.
-ac.dat: one `name value` pair a line, written by the deck's `echo`.
-
-Each reader fails with MeasureError on a missing file, a missing name, a short or non-numeric row,
-a last line cut off before its line end, or too few rows: a partial file never passes as a result.
+"""Readers of the chain runs' files: ngspice `wrdata` tables (`set wr_singlescale`, `set
+wr_vecnames`: a header line of vector names, time first, then a row a time point) and `name value`
+lines. A missing file or name, a short or non-numeric row, a last line cut off before its line end
+or too few rows fails with MeasureError: a partial file never passes as a result.
 """
 import io
 import math
@@ -15,12 +11,13 @@ import numpy as np
 
 from . import MeasureError
 
-# the chain deck's wrdata vectors, in its order (currents: delivered by each supply, > 0 = the rail
-# delivers power)
+# the wrdata vectors of a chain run (currents: delivered by each supply, > 0 = the rail delivers
+# power); the search run adds its start and done pins
 CHAIN_COLUMNS = (
-    "time", "gate", "drain", "sg", "hold", "out", "vdd", "ivdd", "vgd", "ivgd", "vlo", "ivlo",
-    "code0", "code1", "code2", "code3", "force_en", "start", "done", "cmp",
+    "time", "gate", "drain", "sg", "out", "vdd", "ivdd", "vgd", "ivgd", "vlo", "ivlo",
+    "code0", "code1", "code2", "code3", "cmp",
 )
+SEARCH_COLUMNS = CHAIN_COLUMNS + ("start", "done")
 
 # the deck's .ac results: switch drain capacitance, bank capacitance and Q per code
 N_CODES = 16

@@ -1,4 +1,4 @@
-"""The chain bench's figures on a synthetic run with known answers (tests/cases/synthetic_chain.py),
+"""The chain bench's figures on synthetic runs with known answers (tests/cases/synthetic_chain.py),
 in memory and through `python3 -m measure.chain` on files."""
 import math
 import os
@@ -19,77 +19,90 @@ T = sc.T
 
 
 @pytest.fixture(scope="module")
-def base():
-    run = sc.Run()
-    return run, run.waveforms()
+def sweep():
+    return sc.sweep_runs()
 
 
-def measured(cols, ac=sc.AC):
-    figures, errors = measure_chain({k: v.copy() for k, v in cols.items()}, ac, sc.F0)
-    return figures, errors
+@pytest.fixture(scope="module")
+def search():
+    return sc.search_run()
 
 
-def test_known_answers(base):
-    run, cols = base
-    fig, errors = measured(cols)
+def measured(runs, search, ac=sc.AC):
+    return measure_chain({k: dict(v) for k, v in runs.items()}, dict(search), ac, sc.F0)
+
+
+def test_known_answers(sweep, search):
+    fig, errors = measured(sweep, search)
     assert errors == []
-    want = run.expected()
-    assert fig["pout_dbm"] == pytest.approx(want["pout_dbm"], abs=0.01)      # 10 dBm
+    assert fig["pout_dbm"] == pytest.approx(10.0, abs=0.01)
     assert fig["pdc_mw"] == pytest.approx(35.1, abs=0.01)
+    assert fig["pvgd_mw"] == pytest.approx(9.9, abs=0.01)
+    assert fig["pvlo_mw"] == pytest.approx(1.2, abs=0.01)
     assert fig["eff_pct"] == pytest.approx(100 * 10 / 35.1, abs=0.05)
     assert fig["drain_eff_pct"] == pytest.approx(100 * 10 / 24, abs=0.05)
     assert fig["von_pct"] == pytest.approx(6.5, abs=1e-6)
     assert fig["von_mid_pct"] == pytest.approx(6.0, abs=1e-6)
-    for k, v in enumerate(run.von_sweep):
+    for k, v in enumerate(sc.SWEEP):
         assert fig[f"von_pct_{k}"] == pytest.approx(v, abs=1e-6)
-    assert fig["code_ref"] == 10 and fig["code_search"] == 10
+        assert fig[f"pout_dbm_{k}"] == pytest.approx(10.0, abs=0.01)
+        assert fig[f"cmp_{k}"] == int(v < 8.0)
+    assert fig["code_ref"] == 10 and fig["code_search"] == 10 and fig["code_cmp"] == 10
     assert fig["code_error_lsb"] == 0 and fig["saturated"] == 0
     assert fig["skew_ps"] == pytest.approx(3.0, abs=0.01)
     assert fig["duty_pct"] == pytest.approx(47.0, abs=0.01)
     assert fig["vds_peak_v"] == pytest.approx(0.21 * 0.8 + 2.5, abs=0.01)
     assert fig["cd_ff"] == pytest.approx(100)
-    assert fig["c1_ff"] == pytest.approx(100 + 250)                 # cd + cbank at code_ref 10
-    assert fig["cd_share"] == pytest.approx(100 / 350)
-    c1_spec = 0.01 / (math.pi * 2 * math.pi * sc.F0 * 0.8 ** 2)
-    assert fig["cd_spec_share"] == pytest.approx(100e-15 / c1_spec, rel=2e-3)
+    c1 = 0.01 / (math.pi * 2 * math.pi * sc.F0 * 0.8 ** 2)
+    assert fig["c1_ff"] == pytest.approx(c1 * 1e15, rel=2e-3)
+    assert fig["cd_share"] == pytest.approx(100e-15 / c1, rel=2e-3)
+    assert fig["zvs_share"] == pytest.approx(100 / (100 + 250))       # cbank at code_ref 10
     assert fig["cbank_ff_3"] == pytest.approx(180) and fig["qbank_3"] == pytest.approx(23)
 
 
+def test_cd_share_doubles_when_pout_halves(sweep):
+    fig, errors = measured(sweep, sc.search_run(amplitude=1 / math.sqrt(2)))
+    assert errors == []
+    base, _ = measured(sweep, sc.search_run())
+    assert fig["cd_share"] == pytest.approx(2 * base["cd_share"], rel=1e-3)
+
+
 @pytest.mark.parametrize("skew", [4e-12, -4e-12])
-def test_skew_sign(skew):
-    fig, errors = measured(sc.Run(skew=skew).waveforms())
+def test_skew_sign(sweep, skew):
+    fig, errors = measured(sweep, sc.search_run(skew=skew))
     assert errors == []
     assert fig["skew_ps"] == pytest.approx(skew * 1e12, abs=0.01)
 
 
-def test_duty_is_the_gate_high_share():
-    fig, errors = measured(sc.Run(duty=0.44).waveforms())
+def test_duty_is_the_gate_high_share(sweep):
+    fig, errors = measured(sweep, sc.search_run(duty=0.44))
     assert errors == []
     assert fig["duty_pct"] == pytest.approx(44.0, abs=0.01)
 
 
-def test_a_rail_taking_power_counts_negative(base):
+def test_a_rail_taking_power_counts_negative(sweep, search):
     # vlo's current reversed: its 1.2 mW is taken, not delivered: 24 + 9.9 - 1.2 mW
-    cols = dict(base[1])
+    cols = dict(search)
     cols["ivlo"] = -cols["ivlo"]
-    fig, _ = measured(cols)
+    fig, _ = measured(sweep, cols)
     assert fig["pdc_mw"] == pytest.approx(32.7, abs=0.01)
     assert fig["drain_eff_pct"] == pytest.approx(100 * 10 / 24, abs=0.05)
 
 
-@pytest.mark.parametrize("early, late", [(3.3, 3.1), (3.1, 3.3)])
-def test_vds_peak_early_or_late(base, early, late):
-    cols = dict(base[1])
-    t = cols["time"]
+@pytest.mark.parametrize("in_sweep, in_search", [(3.3, 3.1), (3.1, 3.3)])
+def test_vds_peak_is_the_highest_of_every_run(sweep, search, in_sweep, in_search):
+    runs = dict(sweep)
+    runs[4] = dict(runs[4])
+    runs[4]["drain"] = runs[4]["drain"].copy()
+    runs[4]["drain"][np.searchsorted(runs[4]["time"], 11 * T)] = in_sweep     # burst start
+    cols = dict(search)
     cols["drain"] = cols["drain"].copy()
-    cols["drain"][np.searchsorted(t, 11 * T)] = early        # burst start
-    cols["drain"][np.searchsorted(t, 1300 * T)] = late       # final window
-    fig, _ = measured(cols)
+    cols["drain"][np.searchsorted(cols["time"], 760 * T)] = in_search          # window
+    fig, _ = measured(runs, cols)
     assert fig["vds_peak_v"] == pytest.approx(3.3)
 
 
 @pytest.mark.parametrize("von, ref", [
-    # below-threshold codes in different orders and with unequal values
     ({2: 5.0, 9: 7.0, 5: 1.0}, 9),
     ({9: 1.0, 2: 7.9, 5: 3.0}, 9),
     ({0: 7.99, 15: 0.5}, 15),
@@ -109,68 +122,84 @@ def test_code_ref_fails_when_no_code_is_below_threshold():
         code_ref({k: 8.0 + k for k in range(16)})
 
 
-def test_reversed_sweep_moves_code_ref_and_error():
-    run = sc.Run(von_sweep=list(reversed(sc.Run().von_sweep)))     # falling with code
-    fig, errors = measured(run.waveforms())
+@pytest.mark.parametrize("cmp, want", [
+    ([1] * 7 + [0] * 9, 6),
+    ([0] * 9 + [1] * 7, 15),
+    ([1, 0, 1, 0] + [0] * 12, 2),
+])
+def test_code_cmp_is_the_largest_code_the_comparator_calls_below(search, cmp, want):
+    fig, _ = measured(sc.sweep_runs(cmp=cmp), search)
+    assert fig["code_cmp"] == want
+    for k in range(16):
+        assert fig[f"cmp_{k}"] == cmp[k]
+
+
+def test_comparator_above_everywhere_leaves_code_cmp_unmeasured(search):
+    fig, errors = measured(sc.sweep_runs(cmp=[0] * 16), search)
+    assert "code_cmp" not in fig
+    assert "code_cmp: the comparator said 'above' at every forced code" in errors
+
+
+def test_reversed_sweep_moves_code_ref_and_error(search):
+    fig, errors = measured(sc.sweep_runs(list(reversed(sc.SWEEP))), search)
     assert errors == []
     assert fig["code_ref"] == 15
     assert fig["code_search"] == 10 and fig["code_error_lsb"] == 5
 
 
 @pytest.mark.parametrize("code, saturated", [(0, 1), (15, 1), (14, 0), (1, 0)])
-def test_saturated_at_bank_ends(code, saturated):
-    fig, errors = measured(sc.Run(code_final=code).waveforms())
+def test_saturated_at_bank_ends(sweep, code, saturated):
+    fig, errors = measured(sweep, sc.search_run(code=code))
     assert errors == []
     assert fig["code_search"] == code and fig["saturated"] == saturated
     assert fig["code_error_lsb"] == abs(code - 10)
 
 
-def test_no_code_below_threshold_fails():
-    fig, errors = measured(sc.Run(von_sweep=[9.0 + k for k in range(16)]).waveforms())
+def test_no_code_below_threshold_fails(search):
+    fig, errors = measured(sc.sweep_runs([9.0 + k for k in range(16)]), search)
     assert any(e.startswith("code_ref: no code") for e in errors)
-    for name in ("code_ref", "code_error_lsb", "c1_ff", "cd_share"):
+    for name in ("code_ref", "code_error_lsb", "zvs_share"):
         assert name not in fig
-    assert "pout_dbm" in fig                  # the rest is still measured
+    assert "pout_dbm" in fig and "cd_share" in fig          # the rest is still measured
 
 
-def test_done_never_rose_fails():
-    fig, errors = measured(sc.Run(done_cycles=None).waveforms())
+def test_done_never_rose_fails(sweep):
+    fig, errors = measured(sweep, sc.search_run(done_cycles=None))
     assert any("done never rose after start" in e for e in errors)
-    for name in ("code_search", "code_error_lsb", "pout_dbm", "von_pct", "skew_ps"):
+    for name in ("code_search", "code_error_lsb", "pout_dbm", "von_pct", "skew_ps", "cd_share"):
         assert name not in fig
+    assert fig["code_ref"] == 10                             # the sweep is still measured
 
 
-def test_done_before_start_does_not_count(base):
-    run, cols = base
-    cols = dict(cols)
-    cols["done"] = run.level(cols["time"], [655 * T])     # rose before start (660 T)
-    _, errors = measured(cols)
+def test_done_before_start_does_not_count(sweep):
+    run = sc.Run(searched=True, end_cycles=770)
+    cols = run.waveforms()
+    cols["done"] = run.level(cols["time"], [15 * T])         # rose before start (20 T)
+    _, errors = measured(sweep, cols)
     assert any("done never rose after start" in e for e in errors)
 
 
-def test_forced_code_not_held_fails(base):
-    run, cols = base
-    cols = dict(cols)
-    t = cols["time"]
-    step5 = (t > (10 + 40 * 5) * T) & (t < (10 + 40 * 6) * T)
-    cols["code2"] = np.where(step5, 0.0, cols["code2"])     # code 5 reads as 1
-    fig, errors = measured(cols)
-    assert any(e.startswith("sweep code 5: the code pins read 1") for e in errors)
-    assert "von_mid_pct" not in fig and "code_ref" not in fig
+def test_forced_code_not_held_fails(sweep, search):
+    runs = dict(sweep)
+    runs[5] = dict(runs[5])
+    t = runs[5]["time"]
+    runs[5]["code2"] = np.where(t > 40 * T, 0.0, runs[5]["code2"])      # code 5 reads as 1
+    fig, errors = measured(runs, search)
+    assert any(e.startswith("code 5: the code pins read 1") for e in errors)
+    assert "von_pct_5" not in fig and "code_ref" not in fig and "vds_peak_v" not in fig
 
 
-def test_run_cut_short_fails(base):
-    cols = {k: v[: v.size * 600 // 1410] for k, v in base[1].items()}   # ends at 600 T
-    fig, errors = measured(cols)
-    assert fig == {}
-    assert "the run was cut short" in errors[0]
+def test_run_cut_short_fails(sweep, search):
+    cols = {k: v[: v.size * 20 // 770] for k, v in search.items()}     # ends at 20 T
+    fig, errors = measured(sweep, cols)
+    assert any(e.startswith("code_search: start never rose") for e in errors)
 
 
-def test_coarse_grid_fails(base):
-    cols = {k: v[::4] for k, v in base[1].items()}          # 10 rows a cycle
-    fig, errors = measured(cols)
-    assert fig == {}
-    assert "too few rows" in errors[0]
+def test_coarse_grid_fails(sweep, search):
+    runs = dict(sweep)
+    runs[3] = {k: v[::4] for k, v in runs[3].items()}                   # 10 rows a cycle
+    fig, errors = measured(runs, search)
+    assert any(e.startswith("code 3: too few rows") for e in errors)
 
 
 @pytest.mark.parametrize("name, value, message", [
@@ -185,26 +214,23 @@ def test_implausible_ac_values_fail(name, value, message):
         check_ac(dict(sc.AC, **{name: value}))
 
 
-def test_sg_that_never_falls_fails_skew_only(base):
-    cols = dict(base[1])
-    cols["sg"] = np.full_like(cols["sg"], 1.65)
-    fig, errors = measured(cols)
-    assert errors == ["skew_ps: sg falling through 0.7 V: no event at all"]
-    assert "skew_ps" not in fig
+def test_sg_that_never_falls_fails_skew_only(sweep, search):
+    cols = dict(search)
+    cols["sg"] = np.full_like(cols["sg"], 1.2)
+    fig, errors = measured(sweep, cols)
+    assert errors == ["skew_ps: sg falling through vlo/2: no event at all"]
     assert fig["pout_dbm"] == pytest.approx(10.0, abs=0.01) and fig["code_search"] == 10
 
 
-def test_no_output_fails_pout(base):
-    cols = dict(base[1])
+def test_no_output_fails_pout(sweep, search):
+    cols = dict(search)
     cols["out"] = np.zeros_like(cols["out"])
-    fig, errors = measured(cols)
-    assert any(e.startswith("pout_dbm, pdc_mw: final window: Pout 0 W") for e in errors)
-    assert errors[-1] == "cd_spec_share: not measured, needs pout_dbm"
-    for name in ("pout_dbm", "eff_pct", "drain_eff_pct", "cd_spec_share"):
+    fig, errors = measured(sweep, cols)
+    assert any(e.startswith("pout_dbm, pdc_mw: search window: Pout 0 W") for e in errors)
+    assert "cd_share: not measured, needs pout_dbm" in errors
+    for name in ("pout_dbm", "eff_pct", "drain_eff_pct", "cd_share"):
         assert name not in fig
 
-
-# ---- the post script on files ------------------------------------------------------------------
 
 def post(run_dir):
     env = dict(os.environ, SIGNOFF_DIR=str(run_dir))
@@ -218,43 +244,46 @@ def printed(stdout):
     return {name: float(value) for name, value in lines}
 
 
-def test_post_script_prints_every_figure(tmp_path, base):
-    sc.write_chain(tmp_path / "chain.dat", base[1])
-    sc.write_ac(tmp_path / "ac.dat")
+def test_post_script_prints_every_figure(tmp_path, sweep, search):
+    sc.write_runs(tmp_path, sweep, search)
     res = post(tmp_path)
     assert res.returncode == 0, res.stderr
     assert res.stderr == ""
     fig = printed(res.stdout)
-    assert len(fig) == 17 + 3 * 16
+    assert len(fig) == 20 + 5 * 16
     assert fig["pout_dbm"] == pytest.approx(10.0, abs=0.01)
     assert fig["code_ref"] == 10 and fig["code_search"] == 10
     assert fig["von_pct_15"] == pytest.approx(21.0, abs=1e-4)
     assert "code_ref = 10\n" in res.stdout
 
 
-def test_post_script_fails_without_a_code_below_threshold(tmp_path):
-    run = sc.Run(von_sweep=[9.0 + k for k in range(16)])
-    sc.write_chain(tmp_path / "chain.dat", run.waveforms())
-    sc.write_ac(tmp_path / "ac.dat")
+def test_post_script_names_what_it_could_not_measure(tmp_path, search):
+    sc.write_runs(tmp_path, sc.sweep_runs([9.0 + k for k in range(16)]), search)
     res = post(tmp_path)
-    assert res.returncode != 0
-    assert "code_ref: no code" in res.stderr
+    assert res.returncode == 0
+    assert "not measured: code_ref: no code" in res.stderr
     assert "code_ref" not in printed(res.stdout)
 
 
-def test_post_script_fails_on_missing_files(tmp_path):
+def test_post_script_fails_on_missing_or_garbled_files(tmp_path, sweep, search):
     res = post(tmp_path)
     assert res.returncode != 0
-    assert "chain.dat: missing" in res.stderr and res.stdout == ""
-    small = {c: np.arange(3.0) for c in sc.COLUMNS}
-    sc.write_chain(tmp_path / "chain.dat", small)
+    assert "code_0.dat: missing" in res.stderr and res.stdout == ""
+    sc.write_runs(tmp_path, sweep, search)
+    (tmp_path / "search.dat").unlink()
     res = post(tmp_path)
     assert res.returncode != 0
-    assert "ac.dat: missing" in res.stderr and res.stdout == ""
-    sc.write_ac(tmp_path / "ac.dat", dict(sc.AC, cbank_f_3=2.99792e8))
+    assert "search.dat: missing" in res.stderr and res.stdout == ""
+    sc.write_runs(tmp_path, sweep, search, dict(sc.AC, cbank_f_3=2.99792e8))
     res = post(tmp_path)
     assert res.returncode != 0
     assert "cbank_f_3 = 2.99792e+08 F is no capacitance" in res.stderr and res.stdout == ""
+    sc.write_runs(tmp_path, sweep, search)
+    text = (tmp_path / "code_7.dat").read_text()
+    (tmp_path / "code_7.dat").write_text(text[: len(text) // 2])
+    res = post(tmp_path)
+    assert res.returncode != 0
+    assert "code_7.dat: last line cut off" in res.stderr and res.stdout == ""
 
 
 def test_post_script_fails_without_a_run_folder():

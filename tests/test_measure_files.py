@@ -68,7 +68,7 @@ def test_chain_repeated_name_fails(tmp_path):
     p = tmp_path / "chain.dat"
     small_chain(p)
     text = p.read_text()
-    p.write_text(text.replace("hold", "gate", 1))
+    p.write_text(text.replace("drain", "gate", 1))
     with pytest.raises(MeasureError, match="repeated: gate"):
         read_chain(p)
 
@@ -88,7 +88,7 @@ def test_chain_short_row_fails(tmp_path):
     lines = p.read_text().splitlines()
     lines[-1] = " ".join(lines[-1].split()[:-3])      # a last row with three numbers missing
     p.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError, match="line 51: 17 numbers, header has 20 names"):
+    with pytest.raises(MeasureError, match="line 51: 13 numbers, header has 16 names"):
         read_chain(p)
 
 

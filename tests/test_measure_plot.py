@@ -21,7 +21,7 @@ def plot(run_dir, out):
 
 
 def test_plot_writes_a_small_png_naming_its_run(tmp_path):
-    sc.write_chain(tmp_path / "chain.dat", sc.Run().waveforms())
+    sc.write_runs(tmp_path, sc.sweep_runs(), sc.search_run())
     out = tmp_path / "chain.png"
     res = plot(tmp_path, out)
     assert res.returncode == 0, res.stderr
@@ -36,5 +36,5 @@ def test_plot_writes_a_small_png_naming_its_run(tmp_path):
 def test_plot_fails_when_the_search_never_finished(tmp_path):
     out = tmp_path / "chain.png"
     with pytest.raises(MeasureError, match="done never rose"):
-        chain_figure(sc.Run(done_cycles=None).waveforms(), out, "synthetic test run")
+        chain_figure(sc.sweep_runs(), sc.search_run(done_cycles=None), out, "synthetic test run")
     assert not out.exists()

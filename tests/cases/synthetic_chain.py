@@ -1,32 +1,31 @@
-"""A synthetic chain run with known answers, in the chain deck's timeline and file formats.
+"""Synthetic chain runs with known answers, in the chain runs' timelines and file formats.
 
-The waveforms are built piecewise linear with their crossings well inside linear ramps and the drain
-flat around each turn-on, so the measures must return the set values to rounding:
-  gate    0 .. vgd trapezoid, 60 ps ramps, rising through 0.7 V at each turn-on instant
-  sg      its falling ramp crosses 0.7 V `skew` after each turn-on
-  drain   von * vdd, flat from 40 ps before turn-on to half a cycle after; a half sine of
-          `drain_swing` volts in between; vdd while idle
-  out     amplitude * sin(w t + 0.3)
-  rails   constant voltages; currents constant plus a ripple at f0 (zero mean over whole cycles)
-  logic   code pins: k in sweep step k, 8 during the search, the final code from done - 20 T
-The time grid steps T/40 with a fixed-seed jitter of +-30 %, like the deck's non-uniform grid.
+The waveforms are piecewise linear with their crossings well inside linear ramps and the drain flat
+around each turn-on, so the measures must return the set values to rounding. The time grid steps
+T/40 with a fixed-seed jitter of +-30 %, like the simulator's non-uniform grid.
 """
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
 F0 = 2.44e9
 T = 1.0 / F0
-COLUMNS = ("time", "gate", "drain", "sg", "hold", "out", "vdd", "ivdd", "vgd", "ivgd", "vlo",
-           "ivlo", "code0", "code1", "code2", "code3", "force_en", "start", "done", "cmp")
+COLUMNS = ("time", "gate", "drain", "sg", "out", "vdd", "ivdd", "vgd", "ivgd", "vlo", "ivlo",
+           "code0", "code1", "code2", "code3", "cmp")
+SEARCH_COLUMNS = COLUMNS + ("start", "done")
+SWEEP = [1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.0, 7.9, 9.0, 12.0, 15.0, 18.0, 21.0]
 
 
 @dataclass
 class Run:
-    von_sweep: list = field(default_factory=lambda: [1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0,
-                                                     7.0, 7.9, 9.0, 12.0, 15.0, 18.0, 21.0])
-    von_final: float = 6.5          # % of vdd in the final window
-    code_final: int = 10
+    von: float = 6.5                # % of vdd at each turn-on
+    code: int = 10                  # the forced code, or the code the search ends at
+    searched: bool = False
+    end_cycles: int = 64
+    code_trial: int = 8             # on the code pins while the search runs
+    start_cycles: float = 20.0
+    done_cycles: float = 720.0      # None: done never rises
+    cmp: int = 1                    # comparator output at the end of the run
     amplitude: float = 1.0          # V at out: Pout = 10 mW = 10 dBm
     vdd: float = 0.8
     vgd: float = 1.65
@@ -35,15 +34,16 @@ class Run:
     ivgd: float = 6e-3
     ivlo: float = 1e-3
     ripple: float = 5e-3            # A of f0 ripple on each current
-    skew: float = 3e-12             # s: sg falling through 0.7 V minus turn-on
+    skew: float = 3e-12             # s: sg falling through vlo/2 minus turn-on
     duty: float = 0.47              # share of the cycle with gate above vgd/2
     drain_swing: float = 2.5        # V of half sine above von * vdd while the switch is off
-    done_cycles: float = 690.0      # done rises at this many T (None: never)
-    end_cycles: int = 1410
     per_cycle: int = 40
     seed: int = 1
 
-    # ---------------------------------------------------------------------------------------
+    ramp = 60e-12
+    lead = 0.3 * T                  # a gate ramp starts this long after each LO edge
+    idle = 10
+
     def grid(self):
         n = self.end_cycles * self.per_cycle
         rng = np.random.default_rng(self.seed)
@@ -51,26 +51,14 @@ class Run:
         jitter[0] = jitter[-1] = 0.0
         return (np.arange(n + 1) + jitter) * (T / self.per_cycle)
 
-    ramp = 60e-12
-    lead = 0.3 * T                  # a gate ramp starts this long after each LO edge
-
-    def turn_on(self, n):
-        """Turn-on instant of LO cycle n (n >= 10)."""
-        return n * T + self.lead + self.ramp * 0.7 / self.vgd
-
     def code_events(self):
         """(instant, code) changes of the code pins."""
-        ev = [(0.0, 0)]
-        ev += [((10 + 40 * k) * T + 0.25 * T, k) for k in range(1, 16)]
-        ev += [(650 * T + 0.25 * T, 0), (662 * T, 8)]
+        if not self.searched:
+            return [(0.0, self.code)]
+        ev = [(0.0, 0), ((self.start_cycles + 2) * T, self.code_trial)]
         if self.done_cycles is not None:
-            ev.append(((self.done_cycles - 20) * T, self.code_final))
+            ev.append(((self.done_cycles - 20) * T, self.code))
         return ev
-
-    def code(self, t):
-        ev = self.code_events()
-        idx = np.maximum(np.searchsorted([e[0] for e in ev], t, side="right") - 1, 0)
-        return np.array([e[1] for e in ev])[idx]
 
     def level(self, t, changes, start_high=False):
         """A logic level with 50 ps edges toggling at each instant in `changes`."""
@@ -89,65 +77,50 @@ class Run:
         high = self.duty * T - r                       # above vgd/2 for high + r
         tau_knots = [0.0, r, r + high, 2 * r + high, T]
         gate_knots = [0.0, vgd, vgd, 0.0, 0.0]
-        tau = np.mod(t - self.lead, T)
-        gate = np.where(t >= 10 * T + self.lead, np.interp(tau, tau_knots, gate_knots), 0.0)
-        # sg = vgd - gate delayed by d, with d set so that sg crosses 0.7 V at turn-on + skew
-        d = self.skew + r * (0.7 - (vgd - 0.7)) / vgd
-        tau_s = np.mod(t - self.lead - d, T)
-        sg = np.where(t >= 10 * T + self.lead + d, vgd - np.interp(tau_s, tau_knots, gate_knots),
-                      vgd)
-        # drain
-        t_on0 = self.turn_on(0)
+        on = t >= self.idle * T + self.lead
+        gate = np.where(on, np.interp(np.mod(t - self.lead, T), tau_knots, gate_knots), 0.0)
+        # sg falls through vlo/2 as the delayed gate rises through vgd/2
+        d = self.skew + r * (0.7 / vgd - 0.5)
+        sg = self.vlo * (1 - np.interp(np.mod(t - self.lead - d, T), tau_knots, gate_knots) / vgd)
+        sg = np.where(t >= self.idle * T + self.lead + d, sg, self.vlo)
+        t_on0 = self.lead + r * 0.7 / vgd
         u = np.mod(t - t_on0, T)
-        n_near = np.floor((t - t_on0) / T + 0.5).astype(int)
-        code_near = self.code(n_near * T + t_on0)
-        von = np.array(self.von_sweep)[code_near]
-        if self.done_cycles is not None:
-            von = np.where(n_near * T + t_on0 >= self.done_cycles * T, self.von_final, von)
         off_a, off_b = T / 2, T - 40e-12
         bump = np.where((u > off_a) & (u < off_b),
                         np.sin(np.pi * (u - off_a) / (off_b - off_a)), 0.0)
-        drain = von / 100 * self.vdd + self.drain_swing * bump
-        drain = np.where(t >= 10 * T + self.lead, drain, self.vdd)
-        out = np.where(t >= 10 * T, self.amplitude * np.sin(w * t + 0.3), 0.0)
+        drain = np.where(on, self.von / 100 * self.vdd + self.drain_swing * bump, self.vdd)
+        out = np.where(t >= self.idle * T, self.amplitude * np.sin(w * t + 0.3), 0.0)
         ripple = self.ripple * np.sin(w * t + 1.0)
-        bits = {}
         ev = self.code_events()
+        bits = {}
         for b in range(4):
             changes = [ev[i][0] for i in range(1, len(ev))
                        if ((ev[i][1] >> b) & 1) != ((ev[i - 1][1] >> b) & 1)]
-            bits[f"code{b}"] = self.level(t, changes)
+            bits[f"code{b}"] = self.level(t, changes, start_high=bool((ev[0][1] >> b) & 1))
         cols = {
-            "time": t, "gate": gate, "drain": drain, "sg": sg, "hold": 0.5 * drain, "out": out,
+            "time": t, "gate": gate, "drain": drain, "sg": sg, "out": out,
             "vdd": np.full_like(t, self.vdd), "ivdd": self.ivdd + ripple,
             "vgd": np.full_like(t, vgd), "ivgd": self.ivgd + ripple,
             "vlo": np.full_like(t, self.vlo), "ivlo": self.ivlo + ripple,
             **bits,
-            "force_en": self.level(t, [650 * T], start_high=True),
-            "start": self.level(t, [660 * T]),
-            "done": self.level(t, [] if self.done_cycles is None else [self.done_cycles * T]),
-            "cmp": np.zeros_like(t),
+            "cmp": np.full_like(t, self.vlo * self.cmp),
         }
+        if self.searched:
+            cols["start"] = self.level(t, [self.start_cycles * T])
+            cols["done"] = self.level(t, [] if self.done_cycles is None
+                                      else [self.done_cycles * T])
         return cols
 
-    # ---------------------------------------------------------------------------------------
-    def expected(self):
-        pout = self.amplitude ** 2 / 100
-        pvdd = self.vdd * self.ivdd
-        pdc = pvdd + self.vgd * self.ivgd + self.vlo * self.ivlo
-        below = [k for k, v in enumerate(self.von_sweep) if v < 8.0]
-        return {
-            "pout_dbm": 10 * np.log10(pout / 1e-3),
-            "pdc_mw": pdc * 1e3,
-            "eff_pct": 100 * pout / pdc,
-            "drain_eff_pct": 100 * pout / pvdd,
-            "von_pct": self.von_final,
-            "von_mid_pct": self.von_sweep[8],
-            "code_ref": max(below) if below else None,
-            "code_search": self.code_final,
-            "skew_ps": self.skew * 1e12,
-            "duty_pct": self.duty * 100,
-        }
+
+def sweep_runs(sweep=SWEEP, cmp=None, **kw):
+    """The 16 forced-code runs, with von from `sweep` and the comparator's answer from `cmp` (by
+    default 'below' wherever von is below 8 %)."""
+    cmp = cmp or [int(v < 8.0) for v in sweep]
+    return {k: Run(von=sweep[k], code=k, cmp=cmp[k], **kw).waveforms() for k in range(16)}
+
+
+def search_run(**kw):
+    return Run(**dict(dict(searched=True, end_cycles=770), **kw)).waveforms()
 
 
 AC = {"cd_f": 100e-15}
@@ -166,3 +139,10 @@ def write_ac(path, values=AC):
     with open(path, "w") as f:
         for name, value in values.items():
             f.write(f"{name} {value:.6E}\n")
+
+
+def write_runs(folder, runs, search, ac=AC):
+    for k, cols in runs.items():
+        write_chain(folder / f"code_{k}.dat", cols)
+    write_chain(folder / "search.dat", search, SEARCH_COLUMNS)
+    write_ac(folder / "ac.dat", ac)
