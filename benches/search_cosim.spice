@@ -1,30 +1,16 @@
-* The trim search (rtl/begzeta_search.sv) in ngspice, through XSPICE's d_cosim running Icarus.
-*
-* Pins are analog, at vlo level. Each input goes through a kit buffer (sg13g2_buf_1 on vlo), so the
-* net that drives it sees a real logic input and the bridge sees a restored, sharp edge; then an
-* adc_bridge turns it into a digital node. The d_cosim instance has one input vector and one
-* output vector (rtl/begzeta_search_cosim.sv; ngspice's Icarus shim maps the nodes onto the
-* vector's bits most significant first). Each output leaves through a dac_bridge into a kit buffer
-* on vlo, which drives the pin: a dac_bridge's levels are numbers fixed when the deck is read, and
-* the buffer restores the real vlo level and gives the pin a real source impedance.
-*
-* Threshold of the adc_bridges: vlo/2 (the corner's .param vlo), the switching point of the kit
-* buffers in front of them, whose outputs swing rail to rail in about 30 ps; a fixed 0.6 V would
-* sit within 60 mV of it at every corner (vlo 1.08 to 1.32 V) and serve as well.
-* Bridge edges and delays: 20 ps, the order of a kit buffer's edge at vlo, in place of XSPICE's
-* 1 ns defaults. d_cosim's output delay: 100 ps, the order of a kit flip-flop's clock-to-output.
-*
-* The compiled search is named relative to the run folder: ngspice lowercases every netlist line,
-* quoted strings included, so an absolute path with capital letters would not be found. A deck
-* that includes this file links it into its run folder from its control block before `run`
+* The trim search through XSPICE's d_cosim running Icarus, between kit buffers on vlo
+
+* bridge thresholds at vlo/2, where the kit buffers in front of them switch; edges and delays of
+* 20 ps (a kit buffer's edge) in place of XSPICE's 1 ns defaults, 100 ps out of the logic
+* (a kit flip-flop's clock-to-output)
+* ngspice lowercases every netlist line, quoted strings included, so the compiled search is found
+* by a lower-case link in the run folder, made from the including deck's control block:
 *   shell ln -sf $ROOT/build/rtl/begzeta_search_cosim.vvp begzeta_search.vvp
-* (control lines keep their case; $ROOT is the project's root, and `make rtl` builds the .vvp).
-* A missing .vvp makes d_cosim only warn and the logic then does nothing, so each deck checks that
-* the search acted (done rose).
+* a missing .vvp makes d_cosim only warn, so the measure checks that done rose
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .subckt search_cosim clk rst_n start cmp force_en fc0 fc1 fc2 fc3 code0 code1 code2 code3 done vlo vss
-* ---- inputs: kit buffers, then adc_bridges -------------------------------------------------------
+* inputs: kit buffers, then adc_bridges
 xbi_clk   b_clk   clk      vlo vss sg13g2_buf_1
 xbi_rst   b_rst   rst_n    vlo vss sg13g2_buf_1
 xbi_start b_start start    vlo vss sg13g2_buf_1
@@ -38,11 +24,11 @@ aadc [b_fc3 b_fc2 b_fc1 b_fc0 b_fen b_cmp b_start b_rst b_clk]
 +    [d_fc3 d_fc2 d_fc1 d_fc0 d_fen d_cmp d_start d_rst d_clk] search_in
 .model search_in adc_bridge(in_low={vlo/2} in_high={vlo/2} rise_delay=20p fall_delay=20p)
 
-* ---- the search: din = {force_code[3:0], force_en, cmp, start, rst_n, clk}, dout = {done, code[3:0]}
+* the search: din = {force_code[3:0], force_en, cmp, start, rst_n, clk}, dout = {done, code[3:0]}
 acosim [d_fc3 d_fc2 d_fc1 d_fc0 d_fen d_cmp d_start d_rst d_clk] [d_done d_c3 d_c2 d_c1 d_c0] search_logic
 .model search_logic d_cosim simulation="ivlng" sim_args=["begzeta_search.vvp"] delay=100p
 
-* ---- outputs: dac_bridges, then kit buffers on vlo to the pins -----------------------------------
+* outputs: dac_bridges, then kit buffers on vlo to the pins
 adac [d_c0 d_c1 d_c2 d_c3 d_done] [a_c0 a_c1 a_c2 a_c3 a_done] search_out
 .model search_out dac_bridge(out_low=0 out_high={vlo} out_undef={vlo/2} t_rise=20p t_fall=20p)
 xbo_c0   code0 a_c0   vlo vss sg13g2_buf_1

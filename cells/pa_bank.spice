@@ -2,11 +2,11 @@
 * cap_cmim from drain to its bottom plate and an HV bottom-plate switch to vss; bit k is 2^k units
 .subckt pa_bank drain b0 b1 b2 b3 vss
 * fixed part 9.5 um square, 0.14 pF: with the 15 off units' residual and the wiring, code 0 sits
-* near 0.63 pF (extracted, tt), past the ff_cold peak-drain limit (load study: 3.45 V at 0.6 pF)
+* near 0.63 pF (extracted, tt), past the ff_cold peak-drain limit (load study: 3.45 V at 0.6 pF),
+* and keeps Pout at tt above 8 dBm at code 0 with the drawn switch (a 4 um part gave 7.92 dBm)
 XCfix drain vss cap_cmim w=9.5u l=9.5u
 * unit cap 6.1 um square, 56 fF: against its switch's off junction the step per unit is ~27 fF at
-* tt (24 to 31 over the corners), so codes 0 to 15 span ~0.63 to ~1.05 pF around the ZVS points of
-* the four corners (0.81 to 0.96 pF in the load study)
+* tt (24 to 31 over the corners), so codes 0 to 15 span ~0.63 to ~1.05 pF
 * unit switch 120 um as 12 fingers of 10 um: Q of the switched part 15.5 at ss_hot, extracted
 * (90 um gave 13.0; fingers off the 10 nm grid break the kit's generator)
 * bit 0

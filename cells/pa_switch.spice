@@ -1,19 +1,8 @@
-* pa_switch: the class-E switch and its last gate-drive stage.
-*
-* gp     the pull-up's HV PMOS gate, from the driver: 0 (pull-up on) .. vlo (off)
-* nd     the pull-down's LV switch, from the driver: vlo while the switch is to be off
-* gate   the switch's gate (a port, labelled once drawn: the comparator's clock and the turn-on instant)
-* drain  switch drain; vlo the LV rail (the cascode's gate); vgd the gate-drive rail; vss ground
-*
-* gate swings 0 .. vgd: pulled up by an HV PMOS whose gate the driver's LV taper drives (|Vgs| =
-* vgd when on, vgd - vlo when off) and pulled down by an LV NMOS under an HV cascode whose gate sits
-* at vlo (the LV device never sees more than vlo). The driver keeps the two from conducting together.
-* Every device on gate or drain is sg13_hv, fingers of ~8 um; the kit's subcircuits compute junction
-* areas and perimeters from w and ng.
-* en low holds gate low whenever vlo is present. vlo absent: gp and nd sit at 0 V, the pull-up is on
-* and the pull-down off, so gate is not held low (open: design-review finding DR-6).
+* the class-E switch, its last gate-drive stage and the gate sense
+* vlo absent: gp and nd sit at 0 V, so the pull-up is on and the gate sits at vgd (open item, the
+* power-up rows)
 .subckt pa_switch gp nd gate drain ts vlo vgd vss
-* ---- the switch ------------------------------------------------------------------------------------
+* the switch
 * W = 1000 um: Ron = 2670 ohm*um / 1000 um = 2.7 ohm at tt with the gate at 1.65 V (class-E load
 * study); Cd ~0.4 pF. Ten repeated instances of 100 um (12 fingers of 8.3 um): the kit's thick-oxide
 * model puts a fixed gate resistance (rgo) on each instance, so one 125-finger instance sees its
@@ -28,7 +17,7 @@ XMsw7 drain gate vss vss sg13_hv_nmos w=100u l=0.45u ng=12
 XMsw8 drain gate vss vss sg13_hv_nmos w=100u l=0.45u ng=12
 XMsw9 drain gate vss vss sg13_hv_nmos w=100u l=0.45u ng=12
 XMsw10 drain gate vss vss sg13_hv_nmos w=100u l=0.45u ng=12
-* ---- pull-up: HV PMOS, gate gp (0 .. vlo from the driver's LV taper) -------------------------------
+* pull-up: HV PMOS, gate gp (0 .. vlo from the driver's LV taper)
 * 1792 um (28 repeated instances of 64 um, 8 fingers): ~35 uA/um at |Vgs| = 1.65 V into the gate's
 * ~3.3 pF (switch, drains, Miller); 1664 um gave 80.5 ps rise, 1792 um 76 ps (study at tt). Off at
 * gp = vlo: |Vgs| = vgd - vlo = 0.45 V at tt, below the ~0.7 V threshold (12 uA leak at gp 1.15 V)
@@ -60,7 +49,7 @@ XMlp25 gate gp vgd vgd sg13_hv_pmos w=64u l=0.45u ng=8
 XMlp26 gate gp vgd vgd sg13_hv_pmos w=64u l=0.45u ng=8
 XMlp27 gate gp vgd vgd sg13_hv_pmos w=64u l=0.45u ng=8
 XMlp28 gate gp vgd vgd sg13_hv_pmos w=64u l=0.45u ng=8
-* ---- pull-down: LV switch under an HV cascode whose gate sits at vlo ------------------------------
+* pull-down: LV switch under an HV cascode whose gate sits at vlo
 * cascode 1664 um (26 x 64 um), LV 832 um (half: ~3x stronger per um at the same gate voltage):
 * ~70 mA at tt; 1536 um gave 60.9 ps fall, 1664 um 58.2 ps (study at tt)
 XMll xn nd vss vss sg13_lv_nmos w=832u l=0.13u ng=156

@@ -140,3 +140,55 @@ a status of open means the row or budget is still missed and is on the pending l
      - medium
      - Chain as a command bench of short runs, three at a time; one short ramp per offset sample.
      - CPU time of each bench and CI wall time in the README.
+   * - R3-1
+     - The drain falls 8 to 11 mV/ps at the turn-on instant, so one LSB is ~4 ps of sampling
+       skew: at +9 ps net skew the search at tt ends at code 14 (turn-on voltage 18.9 % of VDD)
+       against code_ref 11.
+     - high
+     - The window closes on the switch's own gate; tuned on the real chain at every corner, not on
+       a synthetic drain.
+     - Chain: skew_ps, code_cmp against code_ref, code_error_lsb at every corner.
+   * - R3-2
+     - Overall efficiency misses 22 % at every corner (7.9 % at tt with 81 mW of gate path); it
+       needs a gate path of ~1.0 x Cg*vgd^2*f, below the hard-switched floor.
+     - high
+     - None with a hard-switched gate; listed with its analysis and attempts.
+     - Chain: eff_pct at every corner; ``make study-resonant``; attempts record for efficiency.
+   * - R3-3
+     - The switch's own drain capacitance (0.41 pF at 1000 um) is ~3 x half of the literal C1
+       (0.25 pF at 7.7 mW); a 400 um switch reaching 0.5 gives 1.6 to 1.8 dBm at ss_hot.
+     - high
+     - None that keeps Pout; listed with its analysis and attempts.
+     - Chain: cd_share at every corner; attempts record for cd_share.
+   * - R3-4
+     - The chain costs ~0.7 to 1.5 CPU-s per LO cycle; 4 x (770 + 16 x 64) cycles take at least
+       86 CPU-min, 37 min of wall with three runs at a time; the threshold filter (11.7 ns) is
+       still ~6 mV low at the end of a 64-cycle forced run.
+     - medium
+     - The 160-cycle settling is the specification's and stays; forced runs are kept at 64 cycles.
+       The forced runs' cmp is a design figure only (the search run's threshold has settled by
+       its first decision); the filter stays.
+     - CPU time of each bench and the CI wall time in the README.
+   * - R3-5
+     - With vlo absent the gate sits at vgd: 143 mA from vdd at tt, 173 mA at ff_cold.
+     - medium
+     - Open: a static HV PMOS header between vgd and the pull-up, held off by a vlo-present
+       detector, is the proposed fix (not built).
+     - powerup bench with the project rows powerup_ivdd, powerup_ivgd, powerup_vds.
+   * - R3-6
+     - Mid-code is not near the typical optimum: tt's ZVS point sits near code 10 to 11.
+     - medium
+     - Open: centring tt needs an LSB of ~42 fF with code 0 at ~0.6 pF, which the bank's off
+       residual (~30 fF per unit at Q >= 15) does not allow; ss_cold's point would leave the bank.
+     - Chain: code_ref at every corner.
+   * - R3-7
+     - The pull-up's off-state leak at vgd 1.8 / vlo 1.08 is worst at ff 85 C (3.8 mA), a pairing
+       no corner runs.
+     - low
+     - The pairing is a crossing corner (ff_hot_leak) of the crossings configuration.
+     - ``make crossings``: driver bench at ff_hot_leak.
+   * - R3-8
+     - The offset ramp's step (~11 mV) is as large as the 10 mV sigma limit it checks.
+     - low
+     - Open: a finer ramp costs CPU per sample against the 20 CPU-s budget.
+     - Offset bench; its step printed beside the figure.

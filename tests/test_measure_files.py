@@ -147,7 +147,7 @@ def test_chain_time_running_backwards_fails(tmp_path):
         read_chain(p)
 
 
-# ---- ac.dat ------------------------------------------------------------------------------------
+# ac.dat
 
 def test_ac_reads_every_name(tmp_path):
     p = tmp_path / "ac.dat"

@@ -45,7 +45,7 @@ module tb_search;
     forever #(T_LO_PS / 2 * 1ps) lo = ~lo;
   end
 
-  // ---- the stage model ---------------------------------------------------------------------
+  // the stage model
   int         K = -1;
   int         stable = 0;
   logic [3:0] code_last = 4'd0;
@@ -59,7 +59,7 @@ module tb_search;
     cmp <= (stable >= SETTLE_LO) ? ((int'(code) <= K) ? 1'b1 : 1'b0) : 1'bx;
   end
 
-  // ---- bookkeeping ---------------------------------------------------------------------------
+  // bookkeeping
   int      passed = 0;
   int      failed = 0;
   realtime longest = 0;  // the longest search seen, start rising to done rising
@@ -165,13 +165,13 @@ module tb_search;
     $timeformat(-12, 0, " ps", 0);
     rst_n = 1'b0;
 
-    // ---- reset values -----------------------------------------------------------------------
+    // reset values
     #(1ps);
     check(code === 4'd0 && done === 1'b0, $sformatf("in reset: code %b done %b", code, done));
     do_reset();
     check(code === 4'd0 && done === 1'b0, $sformatf("after reset: code %b done %b", code, done));
 
-    // ---- every threshold, start held high to the end of the burst ----------------------------
+    // every threshold, start held high to the end of the burst
     for (int k = -1; k <= 15; k++) begin
       K = k;
       do_reset();
@@ -209,7 +209,7 @@ module tb_search;
       start = 1'b0;
     end
 
-    // ---- start pulses of two clk cycles, near clk edges ---------------------------------------
+    // start pulses of two clk cycles, near clk edges
     for (int phase = 0; phase < 3; phase++) begin
       string name;
       K = 5 + 3 * phase;
@@ -255,7 +255,7 @@ module tb_search;
       recording = 0;
     end
 
-    // ---- force mode: force_code on code from the next clk edge, then back to the search's code --
+    // force mode: force_code on code from the next clk edge, then back to the search's code
     K = 6;
     do_reset();
     start = 1'b1;
@@ -298,7 +298,7 @@ module tb_search;
     #(1ps);
     check(code === 4'd0, $sformatf("force released after reset: code %b", code));
 
-    // ---- asynchronous reset in the middle of a search ----------------------------------------
+    // asynchronous reset in the middle of a search
     K = 15;
     do_reset();
     start = 1'b1;

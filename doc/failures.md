@@ -4,12 +4,12 @@ Each design failure met while building Begzeta, with its cause and its fix. Newe
 
 | # | block | what failed | cause | fix |
 |---|---|---|---|---|
-| 1 | load network (hand study) | An ideal-gate class-E study with the 800 um HV switch and a 50 ohm series load gave only 8.1 dBm at tt, against 11.6 dBm from the ideal equations (the class-E study of docs/design.md, section Load and switch). | At 1.5 to 1.65 V of gate drive the HV switch's on-resistance (2670 ohm*um at tt, 4310 at ss 85 C) is a large share of a 50 ohm load, and the switch's current limit clips the class-E current pulse. | Load resistance lowered through an L-match and the switch widened to 1000 um (entry 6; docs/design.md, section Load and switch). |
+| 1 | load network (hand study) | An ideal-gate class-E study with the 800 um HV switch and a 50 ohm series load gave only 8.1 dBm at tt, against 11.6 dBm from the ideal equations (Begzeta design notes, section Load and switch). | At 1.5 to 1.65 V of gate drive the HV switch's on-resistance (2670 ohm*um at tt, 4310 at ss 85 C) is a large share of a 50 ohm load, and the switch's current limit clips the class-E current pulse. | Load resistance lowered through an L-match and the switch widened to 1000 um (entry 6; Begzeta design notes, section Load and switch). |
 | 2 | bench | Control-block `print` of a `.meas` result failed with "vector not available". | ngspice keeps `.meas` card results out of the control block's vectors when the analysis is started with `run`. | Measurements made with the control-block `meas` command. |
 | 3 | bench | A figure computed from an `op` result after an `ac` run failed. | Each analysis makes a new plot; the earlier plot's vectors are not in scope. | The vector named with its plot (`op1.ron_ohm_um`). |
 | 4 | pa_switch | With `sg` made from `gin` by the replica and one more inverter (to give it the complement of `gate`), the sampler opened 17 to 105 ps after the switch's turn-on in a study of the gate path at tt (the budget is +-5 ps). | One whole HV stage of delay sits between `gin` and `sg` that `gate` does not have; it varies with load and corner. No single stage from `gin` gives the complement of `gate`. | A complementary input `ginb` from the level shifter's `outb` through a matched, scaled copy of the driver's taper; the replica is one inverter from `ginb`, so `sg` and `gate` each come one stage after edges that arrive together. |
 | 5 | lvlshift | A cross-coupled HV PMOS pair alone took ~350 ps to lift `out` to vgd/2 at tt, longer than the 205 ps half period. | Each PMOS pulls up its partner's gate, the cascode's channel and the next stage at 39 uA/um, ~3.6 times weaker than the HV NMOS. | Direct HV PMOS pull-ups gated by the LV nodes (off at vgd - vlo = 0.45 V); the cross-coupled pair kept small, only to hold the levels. |
-| 6 | load network (hand study) | In the ideal-gate study of the class-E stage (60 ps gate ramps, tt), the zero-voltage points gave at most ~8.3 dBm with a 1000 um switch, while the most power (8.7 to 9.5 dBm) came at turn-on voltages of 0.5 to 1 V. | The HV switch at 1.65 V of gate drive runs near its current limit at the class-E current peak, and its conduction and turn-off losses (about 29 % of the drain power at the chosen point) dominate; the search, by design, picks the zero-voltage code, not the one with the most power. | Drain-side load lowered to 25 ohm through an L-match, switch widened to 1000 um, resonator at loaded Q 1.5 (docs/design.md, section Load and switch); Pout after the search stays marginal, recorded in docs/attempts/. |
+| 6 | load network (hand study) | In the ideal-gate study of the class-E stage (60 ps gate ramps, tt), the zero-voltage points gave at most ~8.3 dBm with a 1000 um switch, while the most power (8.7 to 9.5 dBm) came at turn-on voltages of 0.5 to 1 V. | The HV switch at 1.65 V of gate drive runs near its current limit at the class-E current peak, and its conduction and turn-off losses (about 29 % of the drain power at the chosen point) dominate; the search, by design, picks the zero-voltage code, not the one with the most power. | Drain-side load lowered to 25 ohm through an L-match, switch widened to 1000 um, resonator at loaded Q 1.5 (Begzeta design notes, section Load and switch); Pout after the search stays marginal, recorded in the attempts records. |
 | 7 | comparator | A PMOS-input StrongARM on vlo, clocked by `gate` shifted down to vlo, never decided within the switch's on phase: an HV-gate inverter on vlo rose ~100 to 150 ps late (its HV PMOS has only vlo of drive, ~13 uA/um), and clock recoveries tried in its place (a follower on sg, a cross-coupled down-shifter, a pass-device clipper with LV inverters) either swung only to 0.6-0.8 V or took 100-150 ps, and left the latch unreset. | No fast vlo-level clock with two sharp edges can be made from the vgd-level `gate` and `sg` with thick-oxide devices inside the cell. | The search needs one decision per 160 LO cycles, not one per LO cycle: a transfer switch (gate = `gate`) now shares each hold node with a second hold node, which settles to the turn-on voltage over a few cycles and holds through the off phase, and an LV StrongARM on vlo reads it once per clk cycle (LO/16), with nanoseconds to decide; the comparator gained a `clk` port. |
 | 8 | comparator | A PMOS-input StrongARM on vgd, clocked by `sg` (and then by `gate`, in the off phase), either never regenerated or kept the previous answer: its tail node charged from ~0.85 V over ~100 ps, the three stacked HV PMOS (tail, pair, latch) need ~0.9 V each of threshold, and stronger resets left too little time to regenerate. | Thick-oxide thresholds and currents at 1.5 to 1.65 V leave a StrongARM with well over 100 ps to start and regenerate, against ~150 to 200 ps of window. | As for entry 7. |
 | 9 | gate path | A 7-stage HV taper at fan-out 2 never brought a node to the rails at 2.44 GHz; a fan-out-1 HV chain still gave 85-92 ps edges. | The HV PMOS (39 uA/um at 1.65 V against ~2.1 fF/um of gate) gives ~190 ps edges at fan-out 2. | One HV stage at fan-out ~1.2 in the driver; the gain moved into the level shifter's output, whose switching gates are all LV nodes. |
@@ -29,3 +29,18 @@ Each design failure met while building Begzeta, with its cause and its fix. Newe
 | 23 | comparator | Windows opened by one LV delay line from gp and closed by a second, longer one never opened: the sampling gate peaked at 0.1 to 0.3 V (three sizings, fixed-code runs at tt); a window opened by the driver's sd opened ~170 ps early, in the previous off phase. | The LV stages took ~25 ps each with their loads, gp itself falls over ~50 ps, and gp leads the gate's 0.7 V crossing by only ~80 ps: the two lines' edges arrived together. sd, taken from the NAND's output, leads the gate by ~200 ps (about half an LO period). | sg = NOR(gp, g3): the window opens with gp itself and closes three inverters later; the inverters' size sets the closing instant (8 um gave +7 ps, 6 um +18 ps against the gate's crossing at tt). |
 | 24 | comparator | With the transfer switches on through the off phase the drain side's second hold node reads ~70 mV high against the threshold side's (fixed-code runs at tt); the chain's search at tt ends 4 LSB below code_ref. | The clamped drain's ~0.8 V swing on dc couples through the off LV sampler's overlap capacitance onto the hold node, which the transfer switch shares with the second hold node; the threshold side's dc is still. | Open. Tried: xon = NOR(gp, g4), on only while the switch is on; fixed-code runs at tt then tripped at a true turn-on voltage of ~1 to 2 % of VDD, but benches/comparator.sp found no trip at ss_cold and ss_hot (the cause not found yet; the on-phase share window shrinks with slow LV stages), so it was not adopted. |
 | 25 | load network and bank | The turn-on voltage against the bank code was V-shaped with its bottom at 7 to 9 % of VDD near code 15 (the first cut's chain at tt: 58 % at code 0, 7.8 % at codes 14 and 15; fixed-code runs with added shunt capacitance: 6.7 % at 1.19 pF, 8.3 % at +0.1 pF, 20 % at +0.3 pF). A search that keeps a bit when the drain reads below 8 % cannot find a code on such a curve: codes on its left arm read "above". | The load's excess reactance of +1.0 Rt came from the load study with an ideal 60 ps gate; with the real gate (~150 ps from 0 to full) the drain turned back up before the switch conducted at every shunt capacitance. The first cut's fixed bank part (0.47 pF) put the whole bank on the left arm. | Excess reactance +1.25 Rt (series cap 10.3 pF): the drain swings below zero before turn-on at small shunt capacitance (-43 mV at 1.19 pF) and the turn-on voltage rises through 8 % once, at ~1.44 pF; the bank's fixed part 0.89 pF puts that near code 10 at tt (fixed-code runs: -8.9 % at code 0, 5.7 % at code 10, 25 % at code 15). |
+| 26 | load network (study) | Study points with an excess reactance above the resonator's loaded Q stopped on 'timestep too small' at the drain. | The series capacitor came out negative: its reactance was the inductor's less X. | The resonator set by the capacitor's reactance (Rt) and the inductor's (X + Rt), so X never exceeds it. |
+| 27 | pa_bank | The Q of the switched bank was 10.3 at ss_hot with 45 um unit switches (bank bench, schematic), 13.0 with 90 um (extracted). | The on unit's Q is 1/(w Ron C); Ron of the HV switch at ss, 85 C, 1.5 V is 4310 ohm*um, and extraction adds ~5 fF per plate node. | 120 um unit switches: 15.5 at ss_hot, extracted. |
+| 28 | pa_bank layout | 110 um unit switches as 14 fingers failed DRC (Cnt.b, pSD.j, M1.b); 16 fingers broke the script's placement (Gat.c, Act.c, a short of b1 to the substrate in LVS). | 7.857 um fingers are off the 10 nm grid, which the kit's generator draws broken; the 16-finger device no longer fit the unit pitch the script assumes. | 12 fingers of 10 um. |
+| 29 | pa_bank layout | The generator's guard ring broke pSD.j and pSD.j1 near the gates; Magic crashed at start-up with HOME unset, and after a Tcl error waited at its prompt and exited with status 0. | Gate contacts on one side only let the ring's pSD come close; Magic reads HOME at start-up and keeps running a batch script's prompt on error. | Gate contacts top and bottom; layout.mk gives Magic a HOME under build/, closes its stdin, removes the old GDS first and fails when none is written. |
+| 30 | gate path | A pull-up whose gate the cross-coupled shifter swings 0 to vgd did not bring the gate to vgd - 50 mV in any of five sizings at tt (640 to 1280 um pull-up: gate at most -0.06 to 1.24 V), at 3.2 to 5.8 x Cg*vgd^2*f. | An HV PMOS pull-up must be ~1000 um to charge the ~4.3 pF gate node in a half period, and turning its 1.7 to 3 pF gate off through HV devices (54 ps for fan-out 1 at tt, 76 ps at ss_hot) leaves too little of the period before the pull-down may start. | None within the power budget: the first cut's gate path stays (attempts records for pdc). |
+| 31 | gate path | A self-timed interlock (the pull-down enabled once a replica HV PMOS sensed the pull-up's gate high) let nd rise with the pull-up still on (16 mA each way at tt). | Replica, HV inverter, NAND and the nd taper added 80 to 100 ps, so the sensed state was a cycle stale. | Dropped. |
+| 32 | gate path | A pull-down of twice the width (3328 um cascode, 1664 um LV, nd taper doubled) gave a 39 ps fall at tt but 37 % duty, and at ss_hot the gate crossed no measurement level (driver bench). | The stronger pull-down held the gate against the pull-up over a longer share of the cycle. | Reverted to the first cut's pull-down. |
+| 33 | chain, ss_hot | No forced code had a turn-on voltage below 8 % of VDD at ss_hot (lowest 26.7 %), so code_ref has no value there. | The gate path's edges at ss_hot (99 / 107 ps, 20-80 %) are slower than the load study assumed; the load study with those edges (160 / 175 ps, 0-100 %) gives no ZVS point at X = 2.5 Rt either, and a valley only from X = 3.5 Rt. | None yet: listed on the pending list with the analysis. |
+| 34 | comparator | A thick-oxide NMOS on the gate discharging a node precharged to vlo closed the sampler well after the gate's 0.7 V crossing (sampler bench). | The HV NMOS sinks only 1.6 uA/um at a 0.7 V gate (12 uA/um at 0.9 V), and its Cgd first lifted the node above vlo. | The gate passed to ts through an HV NMOS whose gate sits at vgd, and an LV switching point on ts. |
+| 35 | comparator | In the chain the comparator said "above" at every forced code and corner; at tt its window closed ~40 ps after the gate's 0.7 V crossing, with the drain back up at ~0.2 V. | The window's close followed ts through a NOR whose pull-down grew with the gate's slow rise (~20 mV/ps), and at ss the window barely opened before ts rose. | ts lifted by one NMOS gate-source drop before the window's NMOS, closing +18 to +22 ps after the crossing at tt and ff_cold; the window at ss_cold still does not open (open item). |
+| 36 | pa_switch layout | DRC Slt.c.TM2 on a 64 um TopMetal2 sheet over both drain buses; M2.e and M2.c1 at the stripe ends. | TopMetal2 wider than 30 um needs slots; wide parallel Metal2 needs 0.24 um; Metal2 must pass a via by 0.05 um at its end. | Five 10.9 um TopMetal2 straps; stripes ended 0.17 um inside the fingers; shorter Via1 columns. |
+| 37 | bench | A power vector named like a node shadowed it (v(pg) printed power); B-source expressions misread a parameter named T; `>` in `let` wrote a file. | ngspice's name spaces overlap; `>` is a redirection in control lines. | Distinct names for vectors; `gt` in `let`. |
+| 38 | comparator | A two-stage close (a small ratioed node, then two inverters to sg) added 40 to 70 ps; a current comparator against a PMOS mirror never settled; a resistor lift opened the window at ss_cold but closed it late everywhere and left xon low on the offset bench. | LV inverters at fan-out ~9 take ~70 ps here; the mirror's diode node recovers slowly in subthreshold; the resistor lift's node settles over ~14 LO cycles. | Dropped; the diode lift kept. |
+| 39 | comparator | Replaying one chain period into the comparator alone gave sampling instants 6 to 12 ps early against the full chain. | Eight replayed cycles are shorter than the lift node's settling, and an ideal copy of the gate skips the sense device's load. | Only full-chain forced-code runs are used as figures. |
+| 40 | pa_switch layout | The drawn switch adds 979 fF of wiring on `gate` (290 to vss, 188 to vgd, 150 to xn) and 248 fF on `drain`; the gate's fall at tt went from 58.9 to 61.8 ps and the turn-on voltage's valley rose to 6.6 % of VDD at tt and 8.3 % at ff_cold. | Gate rails on Metal2 and Metal3 along both edges of each row, spines and channel tracks run next to the supply straps; the drain buses are wide TopMetal over the array. | Open: the bank's fixed part cut from 0.14 to 0.024 pF to move the ZVS points back into the bank; the gate's wiring is still to be reduced. |
