@@ -1,21 +1,7 @@
-* driver: the gate path's LV logic and tapers (vlo domain): gating and the tapers that drive
-* the last stage's PMOS (gp) and its pull-down (nd).
-*
-* in, en   vlo-level inputs (LO and burst enable)
-* gp       to pa_switch: the last stage's HV PMOS gate, 0 (switch turning on) .. vlo (off); also the
-*          comparator's timing reference
-* nd       to pa_switch: the LV switch of the gate pull-down, vlo while the switch is to be off
-* vlo      LV rail (1.08-1.32 V); vss ground
-*
-* gate = in AND en (n1 = NOT gate; gp and nd follow n1). Every device here sees at most vlo:
-* sg13_lv, L = 0.13 um, P = 2 N (the LV PMOS is ~2.2x weaker per um), fingers of ~5 um; the
-* kit's subcircuits compute junction areas from w and ng.
-* LV inverters at tt: ~55 ps per fan-out-4 stage (chain study), so the tapers run at fan-out ~3.
-* The HV PMOS gate is driven straight from vlo level: off at |Vgs| = vgd - vlo (0.45 V at tt), which
-* avoids a slow HV stage at vgd level (HV PMOS ~35 uA/um) in the pull-up path.
-* Two equal four-stage tapers from one node (n1), not a gated non-overlap: delayed-input AND/NOR
-* windows shrank at ss_hot until the nd pulse vanished (gate stuck high). nd leads gp by a few ps.
-* en low: n1 = vlo, so gp = vlo (PMOS off) and nd = vlo (pull-down on): gate held low.
+* the gate path's LV gating and tapers on vlo: gp drives the last stage's pull-up, nd its pull-down
+* gp is driven straight from vlo level, so the pull-up is off at |Vgs| = vgd - vlo (0.45 V at tt)
+* and no slow HV stage sits in its path. Two equal tapers from one node, not a gated non-overlap:
+* delayed-input windows shrank at ss_hot until the nd pulse vanished. en low holds the gate low.
 .subckt driver in en gp nd vlo vss
 * gating: n1 = NOT (in AND en)
 * NAND 10 um per device (~26 fF at in, an easy load for the LO buffer): n1 drives the first stage

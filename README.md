@@ -28,7 +28,40 @@ comparator are schematics; the search is SystemVerilog acting through ngspice's 
 
 ## Results
 
-RESULTS_TABLE
+Figures from one run of `bash .ci/run` on a clean clone of this design (2026-12-23): the chain bench
+on the drawn, extracted pa_switch and pa_bank with the driver, bank shifters and comparator as
+schematics, the search acting through d_cosim. "open" rows stand on signoff/pending with their
+reasons and analysis.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | limit | row |
+|---|---|---|---|---|---|---|
+| Pout after the search | 8.10 dBm | 5.44 dBm | 3.18 dBm | 10.88 dBm | >= 8 dBm | function_tt met; pout open at ss |
+| overall efficiency | 6.4 % | 5.2 % | 3.2 % | 9.1 % | >= 22 % | efficiency, open |
+| drain efficiency | 38.1 % | 28.7 % | 22.9 % | 48.4 % | 45 % at tt (stretch) | drain_eff, printed |
+| DC power, all rails (vgd + vlo) | 100.2 mW (38.4 + 44.9) | 67.5 mW | 64.0 mW | 134.3 mW | <= 60 mW at tt | pdc, open |
+| peak drain voltage, every run | 2.42 V | 1.95 V | 1.70 V | 2.93 V | <= 3.6 V | vds_peak, met |
+| turn-on voltage after the search | 6.1 % | 12.1 % | 31.9 % | 8.3 % | <= 15 % | von_trim, open at ss_hot |
+| turn-on voltage at code 8 | 14.1 % | 40.0 % | 39.5 % | 14.8 % | printed | von_mid |
+| code_ref / searched code | 4 / 0 | none / 0 | none / 0 | none / 0 | within 1 LSB | code_error, open |
+| sampling skew | +21.4 ps | no close | -5.1 ps | +19.3 ps | +-5 ps (budget) | - |
+| Cd with wiring / literal C1 | 604 / 209 fF: 2.89 | 612 / 140 fF: 4.37 | 615 / 83 fF: 7.38 | 594 / 328 fF: 1.81 | <= 0.5 | cd_share, open |
+| comparator offset, sigma of 30 fixed-seed samples | 9.36 mV | - | - | - | <= 10 mV | offset, met |
+| vdd current with vlo absent (power-up bench) | 67 to 173 mA over the corners | | | | <= 100 uA | powerup_ivdd, open |
+
+The comparator reads "above" at every forced code at every corner (its window closes ~20 ps
+late at tt and ff_cold and does not open at ss_cold), so the search ends at code 0; at tt that
+code still gives 8.10 dBm, so function_tt is met on the extracted core. At ss_cold and ss_hot no
+code switches at zero voltage (lowest turn-on voltage 12.0 % and 31.0 %), and at ff_cold the lowest is 8.05 %, just above the threshold. pa_switch and pa_bank
+pass DRC and LVS (signoff/pa_switch.toml: switch_ron 2.68 ohm at tt, 4.41 ohm at ss_hot;
+signoff/pa_bank.toml: Q of the switched bank 15.5 at ss_hot, extracted). Why the open rows are out
+of reach is in the design notes and the attempts records.
+
+CI wall time: 4733 s on 8 cores (`bash .ci/run` on a clean clone, exit 0); the chain bench at one corner took ~70 min of wall in that run
+(16 forced-code runs of 64 LO cycles and the 770-cycle search run, three at a time, beside the other
+corners), against the 30-minute aim.
+
+![chain waveforms](doc/chain_tt.png)
+
 
 ## Commands
 

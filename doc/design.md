@@ -198,4 +198,6 @@ ranges (crossings/crossings.toml). Driver bench, schematic:
 At sf 0 C with vgd 1.8 and vlo 1.08 the pull-up, 0.72 V from its source when off, fights the
 pull-down: the fall slows to 111 ps and the duty rises to 68 %. The power-up bench at sf_cold draws
 131.7 mA from vdd with vlo absent (gate at 1.80 V). Both stay open (design review, DR-13 and DR-14).
-CROSSINGS_CHAIN
+
+Not run yet: the chain at ff 85 C with the low supplies, the chain at 2.40 and 2.48 GHz at ss_hot and
+ff_cold, and the load with ideal against kit capacitors (listed on the pending list).

@@ -64,3 +64,16 @@ hold nodes as a reading (read_pct) and the latched decision.
   gain of ~1.7 around zero), and the two sides' sampler charge does not cancel while the drain side's
   source moves (~50 mV at the trip); at ss, not found yet. Open: a faster clamp path, a smaller hold
   node, a threshold side that sees the drain side's dynamics.
+
+## Attempt 5: the window closed on the switch's own gate
+
+- What: the gate passed to ts by a 60 um HV NMOS with its gate at vgd (in pa_switch); in the
+  comparator ts lifted by one NMOS gate-source drop, sg = NOR(lifted ts, idle), idle the driver's
+  nd. Tried first: an HV NMOS on the gate discharging a node precharged to vlo (too slow: 1.6 uA/um
+  at a 0.7 V gate), and a NOR straight on ts (+44 ps at tt, +107 ps at ss_cold).
+- Run: forced-code runs of the chain (extracted switch and bank), tt, ss_cold, ss_hot, ff_cold.
+- Best figure: the window closes +18 to +22 ps after the gate's 0.7 V crossing at tt and ff_cold
+  and never opens at ss_cold; cmp read "above" at every forced code, so the search ends at code 0.
+- Why it misses: the drain falls 8 to 11 mV/ps at the turn-on instant, so one LSB is ~4 ps of
+  sampling skew (design review, R3-1); the LV gates that close the window take 20 to 40 ps per
+  stage here, and the sensed gate is only ~0.5 V at the 0.7 V crossing.

@@ -46,3 +46,29 @@ load's losses: a design study, not the IP); "schematic" figures come from the ch
   zero-voltage optimum (the turn-on voltage still falls at code 15 at tt). Next: move the bank up,
   and make the gate path's edges hold at ss.
 
+
+## Attempt 4: RF-choke load, the switch sized at ss_hot (study)
+
+- What: the specification's RF-choke class E (choke w*L = 10 Rt, series resonator with X = 2.0 to
+  2.5 Rt, L-match), switch 1000 to 2200 um as 100 um instances, ss, 85 C, 0.72 V, gate 1.5 V.
+- Run: study/classe.py sweeps (study; the design notes' load-study table).
+- Best figures: 1400 um at Rt 8.5 ohm, X 2 Rt: 8.60 dBm with 60 / 50 ps ramps, 7.56 dBm with
+  150 / 80 ps; 2200 um at Rt 6 ohm: 9.51 dBm. Not built: such a switch needs 24 to 38 mW of
+  Cg*vgd^2*f alone at tt, and with a hard-switched gate path (~2.5 x that at best) pdc at tt leaves
+  room for ~1000 um.
+
+## Attempt 5: 1000 um switch, RF-choke load at 8.5 ohm and X = 2.5 Rt, drawn switch and bank
+
+- Run: forced-code runs of the chain bench (schematic driver, extracted pa_switch and pa_bank).
+- Best figures: 8.0 to 8.3 dBm at tt, 10.7 to 11.1 dBm at ff_cold, 4.6 to 5.8 dBm at ss_cold and
+  2.8 to 4.4 dBm at ss_hot over the bank's codes; at ss_hot no code switches at zero voltage.
+- Why it misses at ss: the switch is 1000 um, and the first-cut gate path's edges at ss_hot (99 / 107
+  ps, 20-80 %) cost ~3 dB against the load study's 60 / 50 ps ramps.
+
+## Analysis
+
+Pout at ss_hot after the search is set by the switch's width and the gate's fall. The load study
+puts 8 dBm at ss_hot at 1400 um or more with a fall of ~30 ps (20-80 %), while pdc at tt bounds the
+width near 1000 um for any hard-switched gate path measured or estimated here (attempts record for
+pdc). The row is out of reach with this architecture; the resonant gate (attempts record for
+efficiency) or the specification's later cascoded switch are the ways past it.
