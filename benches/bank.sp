@@ -1,7 +1,6 @@
 Bank admittance at 2.44 GHz: capacitance at code 0 and code 15, and Q of the switched part
-* Two banks side by side, drain at the corner's vdd with 1 V ac. The switched part is the
-* admittance of code 15 less that of code 0, so its Q is the on switches' loss against the
-* capacitance they add; lsb_ff is the mean step per unit over the 15 units.
+
+* code 0 and code 15 side by side
 Vd0  d0  0 dc {vdd} ac 1
 Vd15 d15 0 dc {vdd} ac 1
 Vg   g   0 {vgd}
@@ -13,6 +12,7 @@ ac lin 1 2.44e9 2.44e9
 let w = 2*pi*2.44e9
 let y0 = -i(vd0)
 let y15 = -i(vd15)
+* the switched part: code 15 less code 0
 let dy = y15 - y0
 let cbank0_ff = imag(y0)/w*1e15
 let cbank15_ff = imag(y15)/w*1e15

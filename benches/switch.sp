@@ -1,12 +1,13 @@
 Switch on-resistance through the last stage's own static state
-* gp and nd held at 0, so the pull-up holds gate at vgd and the pull-down is off. The drain is
-* pulled from vdd through 40 ohm; ts is loaded by 1 Mohm so that it has a DC path.
+
 Vdd  supply 0 {vdd}
 Vlo  vlo    0 {vlo}
 Vgd  vgd    0 {vgd}
+* pull-up on, pull-down off
 Vgp  gp     0 0
 Vnd  nd     0 0
 Rpull supply drain 40
+* a DC path for ts
 Rts  ts     0 1meg
 Xdut gp nd gate drain ts vlo vgd 0 pa_switch
 .control

@@ -4,8 +4,9 @@ Design review
 Each finding of the design reviews is listed with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. DR-1 to DR-11 come from the review of the
 plan before the first circuit, cases R2-1 to R2-4 from the review of its second design, DR-12 to
-DR-19 from the review after the first cut ran at every corner, and R3-1 onward from the review of
-the re-sized core. "Chain" is the chain bench (`signoff run signoff/begzeta.toml`, every corner);
+DR-19 from the review after the first cut ran at every corner, R3-1 onward from the review of
+the re-sized core, and R4-1 onward from the review of the vlo-low detector's plan (a header in
+the pull-up's supply, built in part and not kept). "Chain" is the chain bench (`signoff run signoff/begzeta.toml`, every corner);
 a status of open means the row or budget is still missed and is on the pending list.
 
 .. list-table::
@@ -106,13 +107,16 @@ a status of open means the row or budget is still missed and is on the pending l
    * - DR-13
      - The pull-up's off state rests on vgd - vlo; at vgd 1.8 with vlo 1.08 it conducts.
      - high
-     - Cross-coupled ``lvlshift`` in the gate path: the pull-up's gate goes to vgd when off.
-     - Driver bench at sf_cold (vgd 1.8, vlo 1.08) in ``make crossings``: shoot_ma.
+     - Open: the cross-coupled shifter in the pull-up's path gave no gate path that switches in two
+       attempts, so the first cut's gate path stays.
+     - Driver bench at sf_cold, fs_hot and ff_hot_leak in ``make crossings``; attempts record for
+       pdc.
    * - DR-14
      - With vlo absent the switch is held on through the choke.
      - high
-     - vgd-powered vlo-low detector clamps the gate and holds the pull-up off.
-     - powerup bench: ivdd_ua, ivgd_ua, vds_peak_v, gate_max_v.
+     - Open: a detector holding a header in the pull-up's supply off met the row but cost ~4 dB
+       at ss; without the shifter there is no other place to cut the pull-up.
+     - powerup bench: ivdd_ua, ivgd_ua, vds_peak_v, gate_max_v; attempts record for powerup_ivdd.
    * - DR-15
      - The sampling window from an LV delay line drifts +36 to +41 ps at ss.
      - high
@@ -172,8 +176,7 @@ a status of open means the row or budget is still missed and is on the pending l
    * - R3-5
      - With vlo absent the gate sits at vgd: 143 mA from vdd at tt, 173 mA at ff_cold.
      - medium
-     - Open: a static HV PMOS header between vgd and the pull-up, held off by a vlo-present
-       detector, is the proposed fix (not built).
+     - Open: the header was built and run (R4 rows) and not kept.
      - powerup bench with the project rows powerup_ivdd, powerup_ivgd, powerup_vds.
    * - R3-6
      - Mid-code is not near the typical optimum: tt's ZVS point sits near code 10 to 11.
@@ -192,3 +195,56 @@ a status of open means the row or budget is still missed and is on the pending l
      - low
      - Open: a finer ramp costs CPU per sample against the 20 CPU-s budget.
      - Offset bench; its step printed beside the figure.
+   * - R4-1
+     - The detector releases at one threshold of vlo, but the pull-up is off only while vgd - vlo
+       is below its own threshold: at vgd 1.8 V the pull-up is on from release until the
+       pull-down wins.
+     - high
+     - None kept: the pull-up's gate must reach vgd when off, which needs the shifter (DR-13).
+     - Not run: the power-up bench measures the currents with vlo absent, not over its rise.
+   * - R4-2
+     - Gate-drive power alone breaks the efficiency row: at vgd 1.8 and vdd 0.72 even a perfect
+       drain leaves at most 20 %.
+     - high
+     - None with a hard-switched gate; listed (efficiency).
+     - Chain: eff_pct at every corner; attempts record for efficiency.
+   * - R4-3
+     - The typical optimum sits at the bottom of the bank with the re-timed taper.
+     - high
+     - The re-timed taper was not kept; the bank's centring stays open (R3-6).
+     - Chain: code_ref and von_mid_pct at every corner.
+   * - R4-4
+     - The taper's re-timing restores the duty through overlap of pull-up and pull-down.
+     - medium
+     - Not kept: it broke ss_cold and ss_hot.
+     - Forced-code chain runs at four corners (attempts record for powerup_ivdd, attempt 3).
+   * - R4-5
+     - The detector starts in its unsafe state while vgd ramps and has no hysteresis.
+     - medium
+     - Not kept with the header.
+     - Power-up bench (vgd ramp 100 ns): the gate stayed below 1 mV at four corners with it.
+   * - R4-6
+     - After release the decoupling capacitor keeps the pull-up powered.
+     - low
+     - Not kept with the header.
+     - Not run.
+   * - R4-7
+     - Header, decoupling and wiring outside the layout; droop larger with wiring inductance.
+     - medium
+     - Not kept with the header.
+     - Driver bench at tt: 53 mV of droop with 100 pF (schematic).
+   * - R4-8
+     - The turn-on instant moves with the taper, the sampling instant may not.
+     - medium
+     - The sampling instant is taken from the switch's own gate (DR-15).
+     - Chain: skew_ps at every corner.
+   * - R4-9
+     - The power-up deck does not show the rise of vlo, other ramps, dips, or a running LO.
+     - medium
+     - Open: the deck prints the state with vlo absent and the peak drain voltage over the rise.
+     - powerup bench.
+   * - R4-10
+     - The specification's level shifter is not in the gate path.
+     - medium
+     - Open: two attempts gave no gate path that switches (DR-13); on the pending list.
+     - Attempts record for pdc; pending list, lvlshift.

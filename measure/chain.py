@@ -1,12 +1,6 @@
-"""The chain bench's figures, from the runs that benches/chain.sh leaves in its run folder.
+"""The chain bench's figures from the run folder that benches/chain.sh fills.
 
     python3 -m measure.chain [--dir RUN_FOLDER] [--f0 HZ]
-
-RUN_FOLDER holds code_K.dat for K = 0 .. 15 (the forced-code runs), search.dat (the search and
-the window at its code) and ac.dat (the small-signal capacitances); it defaults to $SIGNOFF_DIR.
-Each run starts with IDLE_CYCLES LO cycles of idle (en low). Prints one `name = number` line per
-figure. A figure that cannot be measured is named on stderr with its reason and not printed; an
-input that is missing or garbled fails the whole run (exit 1).
 """
 import argparse
 import math

@@ -1,17 +1,4 @@
-"""Measures over whole LO cycles, on waveforms sampled on a non-uniform time grid.
-
-A waveform is taken as piecewise linear between its samples: crossings are interpolated linearly,
-means and Fourier components are trapezoidal integrals over the window with its ends interpolated.
-
-Definitions (architecture, section Benches; design review DR-2):
-  turn-on instant   `gate` rising through 0.7 V (the kit's typical HV NMOS threshold)
-  whole LO cycle    from one turn-on instant to the next; a window's figures use its last 16
-  Pout              A^2 / (2 * 50 ohm), A the f0 Fourier amplitude of v(out) over those cycles
-  DC power          mean of V * I of a rail over the same cycles
-  turn-on voltage   v(drain) at the turn-on instant closing each cycle, averaged over the cycles
-  skew              sg falling through 0.7 V minus the turn-on instant, nearest fall to each
-  duty              share of each cycle with `gate` above vgd/2, averaged over the cycles
-"""
+"""Measures over whole LO cycles; a waveform is piecewise linear between its samples."""
 import numpy as np
 
 from . import MeasureError

@@ -1,4 +1,4 @@
-"""The datasheet's chain figure from one chain bench's run folder, which it names on itself.
+"""The chain figure of the datasheet, from one chain run folder.
 
     python3 -m measure.plot RUN_FOLDER OUT.png --run "what made the run" [--f0 HZ]
 """

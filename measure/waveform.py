@@ -1,8 +1,4 @@
-"""Readers of the chain runs' files: ngspice `wrdata` tables (`set wr_singlescale`, `set
-wr_vecnames`: a header line of vector names, time first, then a row a time point) and `name value`
-lines. A missing file or name, a short or non-numeric row, a last line cut off before its line end
-or too few rows fails with MeasureError: a partial file never passes as a result.
-"""
+"""Readers of the chain runs' wrdata tables and name-value files; a partial file fails."""
 import io
 import math
 from pathlib import Path

@@ -1,9 +1,4 @@
-"""Synthetic chain runs with known answers, in the chain runs' timelines and file formats.
-
-The waveforms are piecewise linear with their crossings well inside linear ramps and the drain flat
-around each turn-on, so the measures must return the set values to rounding. The time grid steps
-T/40 with a fixed-seed jitter of +-30 %, like the simulator's non-uniform grid.
-"""
+"""Synthetic chain runs with known answers, in the chain runs' file formats."""
 from dataclasses import dataclass
 
 import numpy as np

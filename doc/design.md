@@ -137,6 +137,13 @@ no valid edge at ss_hot (driver bench). So the first cut stays, with two known f
 with vlo 1.08 the pull-up's gate is 0.72 V from its source when off (section Crossings), and with
 vlo absent the pull-up is on and the gate sits at vgd (power-up rows).
 
+A vgd-powered vlo-low detector was built and run with this gate path. Since `gp` cannot be pulled
+above vlo, it cut the pull-up at its source with a static HV PMOS header and clamped the gate. It
+met the power-up rows (12 to 18 uA from vdd with vlo absent at the four corners), but the header's
+drop on the pull-up's edge current slowed the rise and cut the duty: at tt code 0 fell from 8.11
+to 7.39 dBm even with 100 pF on the header's output, and re-timing the tapers to recover tt cost
+~4 dB at ss_cold and ss_hot. It was not kept (attempts record for powerup_ivdd).
+
 ## Comparator
 
 The sampling instant is taken from the switch's own gate. The gate sense in pa_switch, a 60 um HV
@@ -199,5 +206,25 @@ At sf 0 C with vgd 1.8 and vlo 1.08 the pull-up, 0.72 V from its source when off
 pull-down: the fall slows to 111 ps and the duty rises to 68 %. The power-up bench at sf_cold draws
 131.7 mA from vdd with vlo absent (gate at 1.80 V). Both stay open (design review, DR-13 and DR-14).
 
-Not run yet: the chain at ff 85 C with the low supplies, the chain at 2.40 and 2.48 GHz at ss_hot and
-ff_cold, and the load with ideal against kit capacitors (listed on the pending list).
+The load with ideal capacitors of the same nominal values in place of its two cap_cmim (a
+forced-code chain run at tt, code 0, extracted switch and bank) gave 8.15 dBm and a turn-on
+voltage of 5.67 % of VDD, against 8.11 dBm and 5.8 % with the kit's capacitors.
+
+The chain's crossings were run as forced-code runs only (benches/chain_code.sp through the
+crossings configuration, extracted switch and bank, schematic driver and comparator, 64 LO
+cycles), not with the search:
+
+| crossing | code | turn-on voltage | Pout | peak drain | skew |
+|---|---|---|---|---|---|
+| ff 85 C, vdd 0.72, vlo 1.08, vgd 1.50 | 0 / 8 / 15 | 54.2 / 48.5 / 49.8 % | 5.82 / 6.20 / 6.34 dBm | 1.86 / 1.77 / 1.70 V | +36 / +35 / +33 ps |
+| ff_cold at 2.40 GHz | 0 / 8 / 15 | 16.2 / 19.9 / 30.8 % | 11.01 / 10.88 / 10.71 dBm | 2.90 / 2.65 / 2.48 V | +19 / +19 / +18 ps |
+| ff_cold at 2.48 GHz | 0 / 8 / 15 | 2.3 / 11.5 / 28.5 % | 10.68 / 10.41 / 10.17 dBm | 2.93 / 2.66 / 2.48 V | +19 / +18 / +17 ps |
+| ss_hot at 2.40 GHz | 0 | 31.1 % | 3.73 dBm | 1.71 V | -11 ps |
+| ss_hot at 2.48 GHz | 0 | 34.0 % | 2.54 dBm | 1.67 V | +3 ps |
+
+At ff 85 C with the low supplies the gate path still switches (driver bench: 92 / 74 ps, duty 45 %),
+but no code brings the drain below 48 % of VDD at turn-on and Pout is 5.8 to 6.3 dBm, the same
+failure as at ss_hot. At 2.40 GHz at ff_cold the turn-on voltage is 16.2 % even at code 0, above
+the 15 % row, so the bank's low end does not reach the band's lower edge there. The peak drain
+voltage stays below 3.0 V in every crossing run. These crossings miss pout and von_trim and are
+listed on the pending list.
