@@ -77,3 +77,23 @@ hold nodes as a reading (read_pct) and the latched decision.
 - Why it misses: the drain falls 8 to 11 mV/ps at the turn-on instant, so one LSB is ~4 ps of
   sampling skew (design review, R3-1); the LV gates that close the window take 20 to 40 ps per
   stage here, and the sensed gate is only ~0.5 V at the 0.7 V crossing.
+
+## Attempt 6: track from the turn-off, hold on a lifted copy of the gate (tried, not adopted)
+
+- What: the sampler tracks the drain from the turn-off (idle rising) and is closed by an HV NMOS
+  sense device on a copy of the gate lifted one HV gate-source drop (a 96 fF cap_cmim from the
+  gate, four 6 um HV diodes, an rppd feed from vgd), its foot enabled only while idle is low; 2 um
+  samplers without dummies; the comparator takes the switch gate in place of ts.
+- Run: forced-code runs of the chain (extracted switch and bank) with that comparator: tt codes 2,
+  4, 6; ss_cold and ss_hot code 0. Offset bench with the gate as its window source, 30 fixed-seed
+  mismatch samples at tt; a variant with 6 um samplers and half-size dummies, the same.
+- Best figure: skew +1.6 to +1.8 ps at tt, +3.9 ps at ss_cold, +5.4 ps at ss_hot (against +18 to
+  +22 ps and no close before). At tt cmp read "below" at code 2 (5.82 %) and "above" at codes 4
+  (7.41 %) and 6 (9.91 %); ss_cold (12.2 %) and ss_hot (31.0 %) read "above". Pout at tt 8.13 dBm
+  at codes 2 to 6. But 15 of 30 mismatch samples found no trip within the +-32 mV ramp (one
+  sample: offset -10.7 mV, hysteresis 2.8 mV), and with 6 um samplers and dummies the offsets
+  spread over -16 to +25 mV with one sample without a trip, so the offset row, met today, would
+  fail.
+- Why it misses: the small hold node and the samplers' charge mismatch set the offset; the sizes
+  that keep the hold node fast enough for the track-and-hold are those whose mismatch is largest.
+  Open: a larger hold node with a stronger clamp, or an offset-cancelled latch.
