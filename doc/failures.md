@@ -46,4 +46,4 @@ Each design failure met while building Begzeta, with its cause and its fix. Newe
 | 40 | pa_switch layout | The drawn switch adds 979 fF of wiring on `gate` (290 to vss, 188 to vgd, 150 to xn) and 248 fF on `drain`; the gate's fall at tt went from 58.9 to 61.8 ps and the turn-on voltage's valley rose to 6.6 % of VDD at tt and 8.3 % at ff_cold. | Gate rails on Metal2 and Metal3 along both edges of each row, spines and channel tracks run next to the supply straps; the drain buses are wide TopMetal over the array. | Open: the bank's fixed part cut from 0.14 to 0.024 pF to move the ZVS points back into the bank; the gate's wiring is still to be reduced. |
 | 41 | vlo-low detector | A static HV PMOS header in the pull-up's supply, held off by the detector with vlo absent, slowed the gate's rise at tt from 83 to 96 ps (7168 um) and took the turn-on voltage at code 0 from 5.8 to 24.2 % of VDD; with 100 pF on its output still 16.7 %. | The header carries the pull-up's ~0.1 A edge current; its drop lowers the pull-up's own gate drive, and the duty fell from 48 to 45 %. | Not kept (attempts record for powerup_ivdd). |
 | 42 | vlo-low detector | With the header, re-timing the tapers restored tt (8.14 and 8.48 dBm at code 0) but broke ss: the gate stayed above 0.75 V at ss_cold with gp earlier, and with nd later ss_hot fell to -0.97 dBm. | At vgd 1.5 V the header is weakest, and the lead that corrects tt moves the duty the other way at ss, where the pull-up and pull-down overlap longer. | Not kept. |
-| 43 | comparator | A track-and-hold closed by a lifted copy of the gate brought the skew to +1.6 to +5.4 ps and decided right at tt, but 15 of 30 mismatch samples found no trip on the offset bench. | 2 um samplers on a ~4 fF hold node without dummies: their charge and threshold mismatch moves the held value by tens of mV. | Not adopted; the offset row stays met with the windowed comparator (attempts record for code_error, attempt 6). |
+| 43 | comparator | A track-and-hold closed by a lifted copy of the gate brought the skew to +1.6 to +5.4 ps and read code 2 below and code 4 (7.4 %) above at tt, but 15 of 30 mismatch samples found no trip on the offset bench. | 2 um samplers on a ~4 fF hold node without dummies: their charge and threshold mismatch moves the held value by tens of mV. | Not adopted; the offset row stays met with the windowed comparator (attempts record for code_error, attempt 6). |
