@@ -210,9 +210,9 @@ The load with ideal capacitors of the same nominal values in place of its two ca
 forced-code chain run at tt, code 0, extracted switch and bank) gave 8.15 dBm and a turn-on
 voltage of 5.67 % of VDD, against 8.11 dBm and 5.8 % with the kit's capacitors.
 
-The chain's crossings were run as forced-code runs only (benches/chain_code.sp through the
-crossings configuration, extracted switch and bank, schematic driver and comparator, 64 LO
-cycles), not with the search:
+The chain's crossings were run as forced-code runs only (benches/chain_code.sp at the chosen
+codes, through a scratch command bench on the crossings configuration that is not committed;
+extracted switch and bank, schematic driver and comparator, 64 LO cycles), not with the search:
 
 | crossing | code | turn-on voltage | Pout | peak drain | skew |
 |---|---|---|---|---|---|

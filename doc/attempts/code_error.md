@@ -87,6 +87,8 @@ hold nodes as a reading (read_pct) and the latched decision.
 - Run: forced-code runs of the chain (extracted switch and bank) with that comparator: tt codes 2,
   4, 6; ss_cold and ss_hot code 0. Offset bench with the gate as its window source, 30 fixed-seed
   mismatch samples at tt; a variant with 6 um samplers and half-size dummies, the same.
+  Scratch copies of the cell, the top and the offset bench (under build/, not committed); the
+  comparator and driver schematic.
 - Best figure: skew +1.6 to +1.8 ps at tt, +3.9 ps at ss_cold, +5.4 ps at ss_hot (against +18 to
   +22 ps and no close before). At tt cmp read "below" at code 2 (5.82 %) and "above" at codes 4
   (7.41 %) and 6 (9.91 %); ss_cold (12.2 %) and ss_hot (31.0 %) read "above". Pout at tt 8.13 dBm

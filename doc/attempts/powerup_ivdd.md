@@ -16,6 +16,10 @@ duty and moved the turn-on voltage out of the bank. With the pull-up's gate swun
 cross-coupled shifter, the detector could hold the shifter's output at vgd without a series
 device; two attempts at that gate path gave none that switches (attempts record for pdc).
 
+Every run below used scratch copies of the top, the driver and power-up benches and a
+forced-code command bench with the detector added (under build/, not committed); the chain runs
+have the extracted switch and bank, everything else is schematic.
+
 ## Attempt 1: static header, no decoupling
 
 - What: a vgd-powered detector (an HV NMOS on vlo against a ~2 uA HV PMOS load, two HV
