@@ -26,8 +26,13 @@ meas tran ivdd avg i(vvdd) from=250n to=400n
 meas tran ivgd avg i(vvgd) from=250n to=400n
 meas tran gate_max_v max v(xtop.gate) from=250n to=400n
 meas tran vds_peak_v max v(drain)
+* peaks over the whole run: the supplies' ramps and the rise of vlo
+meas tran ivdd_min min i(vvdd)
+meas tran ivgd_min min i(vvgd)
 let ivdd_ua = -ivdd*1e6
 let ivgd_ua = -ivgd*1e6
-print ivdd_ua ivgd_ua gate_max_v vds_peak_v
+let ivdd_peak_ma = -ivdd_min*1e3
+let ivgd_peak_ma = -ivgd_min*1e3
+print ivdd_ua ivgd_ua gate_max_v vds_peak_v ivdd_peak_ma ivgd_peak_ma
 .endc
 .end

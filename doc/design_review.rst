@@ -5,8 +5,9 @@ Each finding of the design reviews is listed with its failing case, its severity
 reason for none, and the test or run that covers it. DR-1 to DR-11 come from the review of the
 plan before the first circuit, cases R2-1 to R2-4 from the review of its second design, DR-12 to
 DR-19 from the review after the first cut ran at every corner, R3-1 onward from the review of
-the re-sized core, and R4-1 onward from the review of the vlo-low detector's plan (a header in
-the pull-up's supply, built in part and not kept). "Chain" is the chain bench (`signoff run signoff/begzeta.toml`, every corner);
+the re-sized core, R4-1 onward from the review of the vlo-low detector's plan (a header in
+the pull-up's supply, built in part and not kept), and R5-1 onward from the review of the
+pull-up's gate coupled through a capacitor with the detector that holds it (built). "Chain" is the chain bench (`signoff run signoff/begzeta.toml`, every corner);
 a status of open means the row or budget is still missed and is on the pending list.
 
 .. list-table::
@@ -114,9 +115,9 @@ a status of open means the row or budget is still missed and is on the pending l
    * - DR-14
      - With vlo absent the switch is held on through the choke.
      - high
-     - Open: a detector holding a header in the pull-up's supply off met the row but cost ~4 dB
-       at ss; without the shifter there is no other place to cut the pull-up.
-     - powerup bench: ivdd_ua, ivgd_ua, vds_peak_v, gate_max_v; attempts record for powerup_ivdd.
+     - The pull-up's gate is reached through a capacitor (gpcouple), so vlodet, powered from vgd,
+       holds it at vgd and clamps the gate while vlo is absent. Slow vlo ramps stay open (R5-2).
+     - powerup bench: ivdd_ua, ivgd_ua, vds_peak_v, gate_max_v at every corner and at sf_cold.
    * - DR-15
      - The sampling window from an LV delay line drifts +36 to +41 ps at ss.
      - high
@@ -200,8 +201,9 @@ a status of open means the row or budget is still missed and is on the pending l
        is below its own threshold: at vgd 1.8 V the pull-up is on from release until the
        pull-down wins.
      - high
-     - None kept: the pull-up's gate must reach vgd when off, which needs the shifter (DR-13).
-     - Not run: the power-up bench measures the currents with vlo absent, not over its rise.
+     - In part: the pull-up's gate is now coupled through a capacitor that keeps it near vgd
+       for ~10 us after the release, longer than the 1 us rise; slower rises are R5-2.
+     - powerup bench: ivdd_peak_ma and ivgd_peak_ma over the whole run, vlo's rise included.
    * - R4-2
      - Gate-drive power alone breaks the efficiency row: at vgd 1.8 and vdd 0.72 even a perfect
        drain leaves at most 20 %.
@@ -241,10 +243,44 @@ a status of open means the row or budget is still missed and is on the pending l
    * - R4-9
      - The power-up deck does not show the rise of vlo, other ramps, dips, or a running LO.
      - medium
-     - Open: the deck prints the state with vlo absent and the peak drain voltage over the rise.
+     - In part: the deck prints the state with vlo absent and the peak drain voltage and supply
+       currents over the ramps and the rise of vlo; other ramps, dips and a running LO are open.
      - powerup bench.
    * - R4-10
      - The specification's level shifter is not in the gate path.
      - medium
      - Open: two attempts gave no gate path that switches (DR-13); on the pending list.
      - Attempts record for pdc; pending list, lvlshift.
+   * - R5-1
+     - The detector's sense node starts low while vgd ramps and a 4 um hold lifts the ~50 pF on
+       ``gp`` in ~0.4 us: the switch conducts 77 to 171 mA for ~200 ns of the ramp.
+     - high
+     - 150 fF from vgd to the sense node starts it high; the hold is 40 um.
+     - powerup bench at every corner: ivdd_peak_ma, ivgd_peak_ma.
+   * - R5-2
+     - vlo rising over 0.3 to 1 ms, or stopping at 0.7 to 0.9 V with vgd 1.8 V: once the
+       capacitor's charge has leaked to ``gpl`` the pull-up is on, up to 131 mA from vdd at sf 0 C.
+     - high
+     - Open: a release that tracks vgd (vlo above ~vgd - 0.85 V) is not built; on the pending list.
+     - Not run in the project's benches (the power-up deck ramps vlo over 1 us).
+   * - R5-3
+     - The coupling lowers ``gp``'s off level by 70 to 80 mV; at sf 0 C with vgd 1.8 V and vlo
+       1.08 V the pull-up's off current rises from 1.4 to 2.5 mA.
+     - medium
+     - None: restoring the high level to vlo instead moves the offset to the low level and slowed
+       the rise by 5 to 7 ps at tt; the fault is DR-13's, which needs the shifter.
+     - Driver bench at sf_cold (``make crossings``): fall 121 ps, duty 70.5 %.
+   * - R5-4
+     - The gate path alone draws more than the 60 mW of the pdc row at tt and bounds the
+       efficiency row; the change adds ~0.7 mW.
+     - high
+     - None with a hard-switched gate; listed (pdc, efficiency).
+     - Chain: pdc_mw and eff_pct at every corner; attempts records for pdc and efficiency.
+   * - R5-5
+     - vgd rising after vlo: the hold PMOS's drain diode holds ``gp`` near 0.5 V until vgd is up,
+       and it then recovers toward vlo with the ~10 us time constant, drawing 3 to 26 mA from vgd
+       for tens of us with the switch off.
+     - low
+     - None: the switch stays off (gate at most 0.21 V in the reviewer's runs); the 200 kohm idle
+       resistor shortens the event to ~10 us.
+     - Not run in the project's benches.

@@ -114,35 +114,52 @@ the corners is one-sided (ss_cold's lies ~8 codes below tt's), and centring tt w
 
 ## Gate path
 
-The gate path is the first cut's: an LV NAND of `lo` and `en` on vlo and two LV four-stage tapers,
-one to `gp` (the pull-up's gate, 0 to vlo) and one to `nd` (the pull-down's LV gate); in pa_switch a
-1792 um HV PMOS pull-up (28 x 64 um) from vgd, and an 832 um LV NMOS under a 1664 um HV cascode whose
-gate sits at vlo. The driver bench (`signoff sim signoff/begzeta.toml driver --corner C`,
-schematic, 25 ohm drain load) prints:
+An LV NAND of `lo` and `en` on vlo feeds two LV four-stage tapers, one to `gpl` and one to `nd`
+(the pull-down's LV gate). In pa_switch a 1792 um HV PMOS pull-up (28 x 64 um) from vgd drives the
+gate, and an 832 um LV NMOS under a 1664 um HV cascode, whose gate sits at vlo, pulls it down. The
+pull-up's gate `gp` is reached from `gpl` through gpcouple: a 45 pF cap_cmim, a 100 um HV NMOS
+that pulls `gp` to vss in each on phase (its gate is `gpn`, the taper's third stage), and a
+200 kohm rhigh from `gp` to `gpl` that sets the idle level. So `gp` swings from 0 to ~0.95 vlo in
+operation, as a straight wire would, but it is a node of the vgd domain that a vgd-powered circuit
+may hold at vgd. vlodet does so while vlo is absent: an HV NMOS on vlo against a ~2 uA load senses
+vlo, a 40 um HV PMOS holds `gp` at vgd and a 10 um HV NMOS clamps the gate to vss. After the
+release the capacitor keeps `gp` near vgd and the resistor lets it fall to `gpl` (vlo while `en` is
+low) over ~10 us, so the pull-up stays off while vlo rises.
+
+The driver bench (`signoff sim signoff/begzeta.toml driver --corner C`, schematic, 25 ohm drain
+load, the last 3 of 24 LO cycles) prints:
 
 | corner | rise / fall (20-80 %) | duty | vgd + vlo power | over Cg*vgd^2*f |
 |---|---|---|---|---|
-| tt | 78 / 59 ps | 49.0 % | 34.5 + 45.7 mW | 4.64 |
-| ss_cold | 91 / 100 ps | 59.0 % | 21.3 + 32.7 mW | 3.79 |
-| ss_hot | 99 / 107 ps | 54.7 % | 21.1 + 32.6 mW | 3.77 |
-| ff_cold | 63 / 40 ps | 46.0 % | 46.7 + 60.1 mW | 5.20 |
+| tt | 82.5 / 62.6 ps | 48.0 % | 37.7 + 44.5 mW | 4.73 |
+| ss_hot | 107.9 / 120.2 ps | 50.0 % | 22.1 + 32.0 mW | 3.73 |
 
-Two redesigns that put the specification's cross-coupled level shifter into the pull-up's path
-(so the pull-up is off at vgd at every supply pairing) and a vgd-powered vlo-low detector on the
-gate were tried and neither gave a gate path that switches: an HV PMOS pull-up must be ~1000 um to
-charge the ~4.3 pF gate node in a half period, and turning its 1.7 to 3 pF gate off through a
-vgd-level shifter takes longer than the period leaves before the pull-down may start (attempts for
-pdc and design failures). A pull-down of twice the size gave a 39 ps fall at tt but 37 % duty and
-no valid edge at ss_hot (driver bench). So the first cut stays, with two known faults: at vgd 1.8
-with vlo 1.08 the pull-up's gate is 0.72 V from its source when off (section Crossings), and with
-vlo absent the pull-up is on and the gate sits at vgd (power-up rows).
+With `gp` wired straight to the taper the same bench gave 82.6 / 62.5 ps and 48.1 % at tt, and
+106.3 / 118.7 ps and 54.8 % at ss_hot. In forced-code chain runs (extracted switch and bank,
+scratch command bench under build/, not committed, 64 LO cycles) the coupling moved Pout at code 0
+from 8.11 to 8.21 dBm at tt, from 5.45 to 5.34 dBm at ss_cold and from 3.27 to 3.03 dBm at ss_hot,
+and the turn-on voltage at code 0 from 5.8 to 3.9 % at tt and from 31.0 to 32.7 % at ss_hot. The
+power-up bench with vlo absent draws 12 to 18 uA from vdd and 16 to 24 uA from vgd at the four
+corners (67 to 173 mA before), the gate stays below 20 uV, and the peak drain voltage is vdd.
+During the 100 ns ramp of vdd and vgd the vdd current peaks at 0.39 mA (tt) and 0.53 mA (ss_cold)
+with the gate at 0.22 to 0.24 V for a few ns, and vgd's at ~1.3 mA while the hold lifts `gp`.
 
-A vgd-powered vlo-low detector was built and run with this gate path. Since `gp` cannot be pulled
-above vlo, it cut the pull-up at its source with a static HV PMOS header and clamped the gate. It
-met the power-up rows (12 to 18 uA from vdd with vlo absent at the four corners), but the header's
-drop on the pull-up's edge current slowed the rise and cut the duty: at tt code 0 fell from 8.11
-to 7.39 dBm even with 100 pF on the header's output, and re-timing the tapers to recover tt cost
-~4 dB at ss_cold and ss_hot. It was not kept (attempts record for powerup_ivdd).
+Two faults stay. The off level of `gp` is ~0.95 vlo, not vgd, so at vgd 1.8 with vlo 1.08 the
+pull-up conducts against the pull-down as before, now 70 to 80 mV further on (section Crossings,
+design review R5-3). And the hold is released at one level of vlo (~0.65 V at tt): if vlo rises
+over more than ~0.1 ms, or stops between 0.7 and 0.9 V while vgd is 1.8 V, `gp` settles to vlo
+and the pull-up turns on again (R5-2; not run in the project's benches). Both need the
+specification's cross-coupled level shifter, whose output is vgd when off. Two attempts put it in
+the pull-up's path and neither gave a gate path that switches: an HV PMOS pull-up must be ~1000 um
+to charge the ~4.3 pF gate node in a half period, and turning its 1.7 to 3 pF gate off through a
+vgd-level shifter takes longer than the period leaves before the pull-down may start (attempts
+for pdc and design failures). A pull-down of twice the size gave a 39 ps fall at tt but 37 % duty
+and no valid edge at ss_hot (driver bench).
+
+An earlier detector cut the pull-up at its source with a static HV PMOS header, since `gp` could
+not then be pulled above vlo. It met the power-up rows, but the header's drop on the pull-up's
+edge current cost 0.7 dB at tt and ~4 dB at ss_cold and ss_hot once the tapers were re-timed
+(attempts record for powerup_ivdd).
 
 ## Comparator
 
