@@ -2,24 +2,29 @@
 * clamps the switch gate to vss
 .subckt vlodet vlo gp gate vgd vss
 
-* sense
-* the ~2 uA load lets the NMOS win from ~0.65 V on vlo, so vlo at 1.08 V reads present at every
-* corner; the 150 fF to vgd starts x high while vgd ramps, before the load conducts
-XMld x vss vgd vgd sg13_hv_pmos w=0.5u l=8u ng=1
-XMsn x vlo vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+* sense: a replica of the last stage with gp at vlo
+* the pull-up's device against the cascode's, both gates on vlo: x is high while the pull-up would
+* beat the pull-down with gp at vlo. 4:1 holds up to vlo 0.86 to 0.92 V with vgd 1.8 V, where the
+* switch turns on below 0.81 to 0.86 V, and up to 0.72 to 0.82 V with vgd 1.5 and 1.65 V (dc sweeps
+* of vlo, four corners and three crossings); the 150 fF to vgd starts x high while vgd ramps
+XMrp x vlo vgd vgd sg13_hv_pmos w=4u l=0.45u ng=1
+XMrn x vlo vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XCx  vgd x cap_cmim w=10u l=10u
 
 * y = not x, hold = x
-XMi1n y x vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMi1p y x vgd vgd sg13_hv_pmos w=2u l=0.45u ng=1
-XMi2n hold y vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMi2p hold y vgd vgd sg13_hv_pmos w=6u l=0.45u ng=1
+XMi1n y x vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+XMi1p y x vgd vgd sg13_hv_pmos w=8u l=0.45u ng=1
+XMi2n hold y vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+XMi2p hold y vgd vgd sg13_hv_pmos w=12u l=0.45u ng=2
 
 * gp hold
-* 40 um: lifts ~50 pF on gp with vgd over a 100 ns ramp (~0.9 mA at ss_cold); off at y = vgd
-XMhp gp y vgd vgd sg13_hv_pmos w=40u l=0.45u ng=8
+* 200 um: gp must follow vgd up its 100 ns ramp while ~50 pF ties it to the unpowered gpl; with
+* 40 um and a 10 um clamp the switch drew 77 mA for a few ns of the ramp at ff 85 C, with 200 um
+* and 40 um 6.7 mA (power-up bench); off at y = vgd
+XMhp gp y vgd vgd sg13_hv_pmos w=200u l=0.45u ng=40
 
 * gate clamp
-* the pull-down's cascode is unpowered with vlo absent, so the gate would float
-XMcl gate hold vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+* the pull-down's cascode is unpowered with vlo absent, so the gate would float; 40 um also sinks
+* the pull-up's current while gp lags vgd in the ramp
+XMcl gate hold vss vss sg13_hv_nmos w=40u l=0.45u ng=8
 .ends vlodet

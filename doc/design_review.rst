@@ -109,7 +109,8 @@ a status of open means the row or budget is still missed and is on the pending l
      - The pull-up's off state rests on vgd - vlo; at vgd 1.8 with vlo 1.08 it conducts.
      - high
      - Open: the cross-coupled shifter in the pull-up's path gave no gate path that switches in two
-       attempts, so the first cut's gate path stays.
+       attempts, and the coupled gate's off level is ~0.95 vlo (R5-3); holding it at vgd in idle
+       slowed the burst's start by tens of cycles and was not kept.
      - Driver bench at sf_cold, fs_hot and ff_hot_leak in ``make crossings``; attempts record for
        pdc.
    * - DR-14
@@ -255,14 +256,17 @@ a status of open means the row or budget is still missed and is on the pending l
      - The detector's sense node starts low while vgd ramps and a 4 um hold lifts the ~50 pF on
        ``gp`` in ~0.4 us: the switch conducts 77 to 171 mA for ~200 ns of the ramp.
      - high
-     - 150 fF from vgd to the sense node starts it high; the hold is 40 um.
+     - 150 fF from vgd to the sense node starts it high; the hold is 200 um and the clamp 40 um.
      - powerup bench at every corner: ivdd_peak_ma, ivgd_peak_ma.
    * - R5-2
      - vlo rising over 0.3 to 1 ms, or stopping at 0.7 to 0.9 V with vgd 1.8 V: once the
        capacitor's charge has leaked to ``gpl`` the pull-up is on, up to 131 mA from vdd at sf 0 C.
      - high
-     - Open: a release that tracks vgd (vlo above ~vgd - 0.85 V) is not built; on the pending list.
-     - Not run in the project's benches (the power-up deck ramps vlo over 1 us).
+     - The sense is a replica of the last stage with ``gp`` at vlo, so the hold is released only
+       where ``gp`` = vlo keeps the switch off (vlo 0.86 to 0.92 V with vgd 1.8 V, against 0.81
+       to 0.86 V where the switch turns on).
+     - powerup_slow bench (vlo at 0.8 V for 200 us, then rising over 1 ms) at sf_cold and
+       ff_hot_leak in ``make crossings``; dc sweeps of vlo (scratch decks, design notes).
    * - R5-3
      - The coupling lowers ``gp``'s off level by 70 to 80 mV; at sf 0 C with vgd 1.8 V and vlo
        1.08 V the pull-up's off current rises from 1.4 to 2.5 mA.

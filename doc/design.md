@@ -121,40 +121,64 @@ pull-up's gate `gp` is reached from `gpl` through gpcouple: a 45 pF cap_cmim, a 
 that pulls `gp` to vss in each on phase (its gate is `gpn`, the taper's third stage), and a
 200 kohm rhigh from `gp` to `gpl` that sets the idle level. So `gp` swings from 0 to ~0.95 vlo in
 operation, as a straight wire would, but it is a node of the vgd domain that a vgd-powered circuit
-may hold at vgd. vlodet does so while vlo is absent: an HV NMOS on vlo against a ~2 uA load senses
-vlo, a 40 um HV PMOS holds `gp` at vgd and a 10 um HV NMOS clamps the gate to vss. After the
-release the capacitor keeps `gp` near vgd and the resistor lets it fall to `gpl` (vlo while `en` is
-low) over ~10 us, so the pull-up stays off while vlo rises.
+may hold at vgd. vlodet does so while vlo is absent. Its sense is a replica of the
+last stage with `gp` at vlo: a 4 um HV PMOS from vgd against a 1 um HV NMOS, both gates on vlo, so
+it reads "vlo low" exactly while the pull-up would beat the pull-down with `gp` at vlo. A 200 um HV
+PMOS then holds `gp` at vgd and a 40 um HV NMOS clamps the gate to vss.
+
+DC sweeps of vlo with `en` low (scratch decks under build/, not committed; schematic cells) place
+the release as follows. With the hold disabled the switch turns on for vlo below 0.86 V at sf 0 C
+and below 0.81 V at ff 85 C with vgd 1.8 V.
+
+| corner, vgd | vlo at release | idle vgd current at vlo 1.08 V |
+|---|---|---|
+| sf 0 C, 1.8 V | 0.92 V | 1.5 mA |
+| ff 85 C, 1.8 V | 0.90 V | 3.8 mA |
+| ff_cold, 1.8 V | 0.86 V | - |
+| tt, 1.65 V | 0.82 V | 0.12 mA |
+| ss_hot, 1.5 V | 0.76 V | - |
+| ss_cold, 1.5 V | 0.74 V | - |
+| fs 85 C, 1.5 V | 0.72 V | - |
+
+Near the release the replica itself draws up to 0.17 mA from vgd. The idle current from vgd is
+the pull-up's leak with `gp` at vlo into the pull-down (DR-13). Holding `gp` at vgd while `en` is
+low (a fifth bankshift on `en` into vlodet) cut it to 3 to 14 uA, but a burst then started with the
+coupling capacitor charged to vgd - vlo: its ~25 pC left through the 100 um restore at ~0.6 pC a
+cycle, and 19 cycles after `en` the gate still rose only to 1.24 V at tt (forced-code run, scratch
+bench). It was not kept.
 
 The driver bench (`signoff sim signoff/begzeta.toml driver --corner C`, schematic, 25 ohm drain
 load, the last 3 of 24 LO cycles) prints:
 
 | corner | rise / fall (20-80 %) | duty | vgd + vlo power | over Cg*vgd^2*f |
 |---|---|---|---|---|
-| tt | 82.5 / 62.6 ps | 48.0 % | 37.7 + 44.5 mW | 4.73 |
-| ss_hot | 107.9 / 120.2 ps | 50.0 % | 22.1 + 32.0 mW | 3.73 |
+| tt | 82.8 / 62.7 ps | 47.9 % | 37.8 + 44.6 mW | 4.77 |
+| ss_hot | 108.1 / 120.7 ps | 49.7 % | 22.1 + 32.2 mW | 3.80 |
 
 With `gp` wired straight to the taper the same bench gave 82.6 / 62.5 ps and 48.1 % at tt, and
-106.3 / 118.7 ps and 54.8 % at ss_hot. In forced-code chain runs (extracted switch and bank,
+106.3 / 118.7 ps and 54.8 % at ss_hot (runs of 12 and 30 LO cycles). In forced-code chain runs (extracted switch and bank,
 scratch command bench under build/, not committed, 64 LO cycles) the coupling moved Pout at code 0
 from 8.11 to 8.21 dBm at tt, from 5.45 to 5.34 dBm at ss_cold and from 3.27 to 3.03 dBm at ss_hot,
 and the turn-on voltage at code 0 from 5.8 to 3.9 % at tt and from 31.0 to 32.7 % at ss_hot. The
-power-up bench with vlo absent draws 12 to 18 uA from vdd and 16 to 24 uA from vgd at the four
-corners (67 to 173 mA before), the gate stays below 20 uV, and the peak drain voltage is vdd.
-During the 100 ns ramp of vdd and vgd the vdd current peaks at 0.39 mA (tt) and 0.53 mA (ss_cold)
-with the gate at 0.22 to 0.24 V for a few ns, and vgd's at ~1.3 mA while the hold lifts `gp`.
+power-up bench with vlo absent draws 12 to 18 uA from vdd and 11 to 16 uA from vgd at the four
+corners (67 to 173 mA before), the gate stays below 1 uV, and the peak drain voltage is vdd.
+During the 100 ns ramp of vdd and vgd the vdd current peaks at 0.35 to 0.53 mA, and vgd's at ~2 mA
+while the hold lifts `gp`. At ff 85 C with vgd 1.8 V (`make crossings`) the vdd current peaks at
+6.6 mA for a few ns of the ramp, with the gate at 0.75 V, while `gp` lags vgd (77 mA with a 40 um
+hold and a 10 um clamp).
 
-Two faults stay. The off level of `gp` is ~0.95 vlo, not vgd, so at vgd 1.8 with vlo 1.08 the
-pull-up conducts against the pull-down as before, now 70 to 80 mV further on (section Crossings,
-design review R5-3). And the hold is released at one level of vlo (~0.65 V at tt): if vlo rises
-over more than ~0.1 ms, or stops between 0.7 and 0.9 V while vgd is 1.8 V, `gp` settles to vlo
-and the pull-up turns on again (R5-2; not run in the project's benches). Both need the
-specification's cross-coupled level shifter, whose output is vgd when off. Two attempts put it in
-the pull-up's path and neither gave a gate path that switches: an HV PMOS pull-up must be ~1000 um
-to charge the ~4.3 pF gate node in a half period, and turning its 1.7 to 3 pF gate off through a
-vgd-level shifter takes longer than the period leaves before the pull-down may start (attempts
-for pdc and design failures). A pull-down of twice the size gave a 39 ps fall at tt but 37 % duty
-and no valid edge at ss_hot (driver bench).
+One fault stays. The off level of `gp` in a burst is ~0.95 vlo, not vgd, so at vgd 1.8 with
+vlo 1.08 the pull-up conducts against the pull-down as before, now 70 to 80 mV further on (section
+Crossings, design review R5-3). That needs the specification's cross-coupled level shifter in the
+fast path, whose output is vgd when off. Two attempts put it there and neither gave a gate path
+that switches: an HV PMOS pull-up must be ~1000 um to charge the ~4.3 pF gate node in a half
+period, and turning its 1.7 to 3 pF gate off through a vgd-level shifter takes longer than the
+period leaves before the pull-down may start (attempts for pdc and design failures). A pull-down of
+twice the size gave a 39 ps fall at tt but 37 % duty and no valid edge at ss_hot (driver bench).
+Restoring `gp`'s high level to vgd in each cycle, with the capacitor for the edges, would leave
+the pull-up only ~0.95 vlo of drive at turn-on until the restore device had removed
+Cgp*(vgd - 0.95 vlo), ~2.5 pC, and would cost ~10 mW from vgd at tt (hand estimate); it was not
+built.
 
 An earlier detector cut the pull-up at its source with a static HV PMOS header, since `gp` could
 not then be pulled above vlo. It met the power-up rows, but the header's drop on the pull-up's
@@ -215,13 +239,19 @@ ranges (crossings/crossings.toml). Driver bench, schematic:
 
 | crossing | rise / fall | duty | vgd + vlo power |
 |---|---|---|---|
-| HV sf 0 C, vlo 1.08, vgd 1.80 | 55 / 111 ps | 68.4 % | 34.8 + 37.9 mW |
-| fs 85 C, vlo 1.32, vgd 1.50 | 118 / 43 ps | 30.3 % | 28.6 + 53.4 mW |
-| ff 85 C, vlo 1.08, vgd 1.80 | 66 / 93 ps | 60.2 % | 43.4 + 40.2 mW |
+| HV sf 0 C, vlo 1.08, vgd 1.80 | 61 / 121 ps | 70.5 % | 36.8 + 36.4 mW |
+| fs 85 C, vlo 1.32, vgd 1.50 | 119 / 45 ps | 26.8 % | 30.1 + 52.7 mW |
+| ff 85 C, vlo 1.08, vgd 1.80 | 69 / 102 ps | 61.4 % | 47.3 + 38.5 mW |
 
-At sf 0 C with vgd 1.8 and vlo 1.08 the pull-up, 0.72 V from its source when off, fights the
-pull-down: the fall slows to 111 ps and the duty rises to 68 %. The power-up bench at sf_cold draws
-131.7 mA from vdd with vlo absent (gate at 1.80 V). Both stay open (design review, DR-13 and DR-14).
+With `gp` wired straight to the taper (the design before gpcouple) the same runs gave 55 / 111 ps
+and 68.4 %, 118 / 43 ps and 30.3 %, and 66 / 93 ps and 60.2 %. At sf 0 C with vgd 1.8 and vlo
+1.08 the pull-up, ~0.77 V from its source when off, fights the pull-down: the fall slows to
+121 ps and the duty rises to 70 % (design review, DR-13 and R5-3). The power-up bench at sf_cold
+draws 13.6 uA from vdd with vlo absent (131.7 mA before vlodet). The powerup_slow bench holds vlo
+at 0.8 V for 200 us and then raises it to 1.08 V by 1.2 ms: after the supplies' ramps the vdd
+current averages 13.6 uA at sf 0 C and 18.2 uA at ff 85 C (vgd 1.8 V), and the gate stays below
+0.25 and 0.75 V, its highest during the 100 ns ramp. Once vlodet has released, the vgd current
+peaks at 5.1 and 9.1 mA, the pull-up's leak with `gp` at vlo into the pull-down (DR-13).
 
 The load with ideal capacitors of the same nominal values in place of its two cap_cmim (a
 forced-code chain run at tt, code 0, extracted switch and bank) gave 8.15 dBm and a turn-on

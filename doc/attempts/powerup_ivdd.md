@@ -57,14 +57,17 @@ have the extracted switch and bank, everything else is schematic.
 
 - What: the taper's output reaches the pull-up's gate through 45 pF of cap_cmim (gpcouple), with
   a 100 um HV NMOS restoring the gate's low level each cycle and 200 kohm setting its idle level,
-  so the gate is a node of the vgd domain; vlodet holds it at vgd with a 40 um HV PMOS and clamps
-  the switch gate while vlo is absent, with no device in series with the pull-up.
+  so the gate is a node of the vgd domain; vlodet holds it at vgd with a 200 um HV PMOS and clamps
+  the switch gate while vlo is absent, with no device in series with the pull-up. Its sense is a
+  replica of the last stage with the pull-up's gate at vlo.
 - Runs: power-up bench at tt, ss_cold, ss_hot and ff_cold and at sf_cold (`make crossings`):
-  12.2 to 18.4 uA from vdd and 15.6 to 24.0 uA from vgd with vlo absent, gate below 20 uV, peak
-  drain voltage at vdd, vdd current at most 0.53 mA during the ramps. Driver bench at tt: 82.5 /
-  62.6 ps, 48.0 % (82.6 / 62.5 ps, 48.1 % with the gate wired straight). Forced-code chain runs
-  (scratch command bench, not committed; extracted switch and bank) at code 0: 8.21 dBm at tt,
-  5.34 at ss_cold, 3.03 at ss_hot, 10.94 at ff_cold (8.11, 5.45, 3.27 and 10.87 before).
+  12.2 to 18.4 uA from vdd and 11.2 to 15.6 uA from vgd with vlo absent, gate below 1 uV, peak
+  drain voltage at vdd, vdd current at most 0.53 mA during the ramps (6.6 mA for a few ns at ff
+  85 C with vgd 1.8 V). Driver bench at tt: 82.5 /
+  62.6 ps, 48.1 % (82.6 / 62.5 ps, 48.1 % with the gate wired straight). Forced-code chain runs
+  (scratch command bench, not committed; extracted switch and bank) at code 0: 8.21 dBm at tt, 5.34 at ss_cold, 3.03 at ss_hot, 10.94 at ff_cold (8.11, 5.45, 3.27 and
+  10.87 before).
 - Best figure: the row met at every corner and at sf_cold, for ~0.1 dB more at tt and ff_cold and
-  0.1 to 0.24 dB less at ss_cold and ss_hot. The release at one level of vlo still fails a vlo
-  rise slower than ~0.1 ms (design review, R5-2).
+  0.1 to 0.24 dB less at ss_cold and ss_hot. A first sense (an HV NMOS on vlo) released at vlo
+  0.52 to 0.70 V, where the pull-up with its gate at vlo still turns the switch on with vgd at
+  1.8 V (design review, R5-2); the replica releases at 0.86 to 0.92 V there.
