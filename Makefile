@@ -45,8 +45,6 @@ crossings: deps rtl layout
 	$(SIGNOFF) sim crossings/crossings.toml driver --corner fs_hot
 	$(SIGNOFF) sim crossings/crossings.toml driver --corner ff_hot_leak
 	$(SIGNOFF) sim crossings/crossings.toml powerup --corner sf_cold
-	$(SIGNOFF) sim crossings/crossings.toml powerup_slow --corner sf_cold
-	$(SIGNOFF) sim crossings/crossings.toml powerup_slow --corner ff_hot_leak
 	$(SIGNOFF) sim crossings/crossings.toml chain --corner ff_hot_low
 	CHAIN_F0=2.40e9 $(SIGNOFF) sim crossings/crossings.toml chain --corner ss_hot
 	CHAIN_F0=2.48e9 $(SIGNOFF) sim crossings/crossings.toml chain --corner ss_hot

@@ -2,9 +2,7 @@
 * that are not drawn yet (benches include this file; signoff supplies the cells)
 .subckt begzeta lo clk en c0 c1 c2 c3 drain vdd cmp vlo vgd vss
 * gate path
-xdrv  lo en gpl gpn nd vlo vss driver
-xgpc  gpl gpn gp vss gpcouple
-xdet  vlo gp gate vgd vss vlodet
+xdrv  lo en gp nd vlo vss driver
 xsw   gp nd gate drain ts vlo vgd vss pa_switch
 * shunt bank on the drain, bits at vgd level
 xbank drain b0 b1 b2 b3 vss pa_bank
@@ -17,8 +15,6 @@ xlsb3 c3 b3 vlo vgd vss bankshift
 xcmp  drain vdd ts nd clk cmp vlo vgd vss comparator
 * estimated wire loads: route length x ~0.1 fF/um for a 1-2 um track over substrate; pa_switch and
 * pa_bank are drawn, so their straps (gate, drain, bank bits) come from extraction
-* gpl: ~50 um wide track from the taper to the coupling capacitor
-xcw_gpl   gpl vss cparasitic c=10f
 * gp: ~100 um wide track to the last stage's pull-up gates
 xcw_gp    gp vss cparasitic c=20f
 * nd: ~100 um wide track to the last stage's pull-down, and the comparator's branch

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# the chain bench: the 16 forced-code runs two at a time beside the search run, the small-signal
-# run, then the measure; a failed run fails the bench
+# the chain bench: the 16 forced-code runs one after another beside the search run, the
+# small-signal run, then the measure; a failed run fails the bench
 set -euo pipefail
 export ROOT=$PWD
 dir=${SIGNOFF_DIR:?the chain bench runs under signoff (SIGNOFF_DIR unset)}
@@ -21,8 +21,9 @@ for job in $jobs; do
   echo ".param f0=$f0" > "run_$job/f0.param"
 done
 
-# three ngspice runs at a time: the long search run starts first
-printf '%s\n' $jobs | xargs -P 3 -I{} sh -c \
+# two ngspice runs at a time: the search run, the longest, starts first and the others follow in
+# the second slot; signoff runs the four corners at once, so the chain fills the 8 cores
+printf '%s\n' $jobs | xargs -P 2 -I{} sh -c \
   'cd run_{} && { ngspice -b deck.sp > run.log 2>&1 || echo "ngspice exit status $?" >> run.log; }'
 
 failed=0

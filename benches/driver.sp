@@ -20,12 +20,9 @@ Ren en_s en_r 100
 xenbuf en en_r vlob 0 sg13g2_buf_1
 
 * the gate path
-xdrv lo en gpl gpn nd vlo 0 driver
-xgpc gpl gpn gp 0 gpcouple
-xdet vlo gp gate vgd 0 vlodet
+xdrv lo en gp nd vlo 0 driver
 xsw  gp nd gate drain ts vlo vgd 0 pa_switch
 * the top's estimated wire loads on the same nets
-xcw_gpl   gpl   0 cparasitic c=10f
 xcw_gp    gp    0 cparasitic c=20f
 xcw_nd    nd    0 cparasitic c=10f
 xcw_gate  gate  0 cparasitic c=20f
@@ -36,14 +33,14 @@ Rload vdd drain 25
 .control
 set num_threads=1
 let per = 1/2.44e9
-let tstop = 24*per
+let tstop = 12*per
 tran 0.5p $&tstop 0 1p
 let vg = v(vgd)[length(v(vgd))-1]
 let v20 = 0.2*vg
 let v80 = 0.8*vg
 let vh = 0.5*vg
-let t0 = 21*per
-let t1 = 24*per
+let t0 = 9*per
+let t1 = 12*per
 * edges: the first whole rising edge after the window opens (from a falling mid-rail crossing, so a
 * window opening mid-edge does not count) and the falling edge after it
 meas tran tf0 when v(gate)=$&vh fall=1 td=$&t0

@@ -1,5 +1,6 @@
 * the class-E switch, its last gate-drive stage and the gate sense
-* vlo absent: nd and the cascode's gate are unpowered, so vlodet holds gp at vgd and clamps the gate
+* vlo absent: gp and nd sit at 0 V, so the pull-up is on and the gate sits at vgd (open item, the
+* power-up rows)
 .subckt pa_switch gp nd gate drain ts vlo vgd vss
 * the switch
 * W = 1000 um: Ron = 2670 ohm*um / 1000 um = 2.7 ohm at tt with the gate at 1.65 V (class-E load
@@ -16,7 +17,7 @@ XMsw7 drain gate vss vss sg13_hv_nmos w=100u l=0.45u ng=12
 XMsw8 drain gate vss vss sg13_hv_nmos w=100u l=0.45u ng=12
 XMsw9 drain gate vss vss sg13_hv_nmos w=100u l=0.45u ng=12
 XMsw10 drain gate vss vss sg13_hv_nmos w=100u l=0.45u ng=12
-* pull-up: HV PMOS, gate gp (0 .. ~0.95 vlo from the driver's LV taper through gpcouple)
+* pull-up: HV PMOS, gate gp (0 .. vlo from the driver's LV taper)
 * 1792 um (28 repeated instances of 64 um, 8 fingers): ~35 uA/um at |Vgs| = 1.65 V into the gate's
 * ~3.3 pF (switch, drains, Miller); 1664 um gave 80.5 ps rise, 1792 um 76 ps (study at tt). Off at
 * gp = vlo: |Vgs| = vgd - vlo = 0.45 V at tt, below the ~0.7 V threshold (12 uA leak at gp 1.15 V)

@@ -6,8 +6,9 @@ reason for none, and the test or run that covers it. DR-1 to DR-11 come from the
 plan before the first circuit, cases R2-1 to R2-4 from the review of its second design, DR-12 to
 DR-19 from the review after the first cut ran at every corner, R3-1 onward from the review of
 the re-sized core, R4-1 onward from the review of the vlo-low detector's plan (a header in
-the pull-up's supply, built in part and not kept), and R5-1 onward from the review of the
-pull-up's gate coupled through a capacitor with the detector that holds it (built). "Chain" is the chain bench (`signoff run signoff/begzeta.toml`, every corner);
+the pull-up's supply, built in part and not kept), and R5-1 and R6-1 onward from the two reviews
+of the pull-up's gate coupled through a capacitor with a detector that holds it (built, then taken
+out because the coupled gate settled too slowly in a burst). "Chain" is the chain bench (`signoff run signoff/begzeta.toml`, every corner);
 a status of open means the row or budget is still missed and is on the pending list.
 
 .. list-table::
@@ -109,16 +110,15 @@ a status of open means the row or budget is still missed and is on the pending l
      - The pull-up's off state rests on vgd - vlo; at vgd 1.8 with vlo 1.08 it conducts.
      - high
      - Open: the cross-coupled shifter in the pull-up's path gave no gate path that switches in two
-       attempts, and the coupled gate's off level is ~0.95 vlo (R5-3); holding it at vgd in idle
-       slowed the burst's start by tens of cycles and was not kept.
+       attempts, so the first cut's gate path stays.
      - Driver bench at sf_cold, fs_hot and ff_hot_leak in ``make crossings``; attempts record for
        pdc.
    * - DR-14
      - With vlo absent the switch is held on through the choke.
      - high
-     - The pull-up's gate is reached through a capacitor (gpcouple), so vlodet, powered from vgd,
-       holds it at vgd and clamps the gate while vlo is absent. Slow vlo ramps stay open (R5-2).
-     - powerup bench: ivdd_ua, ivgd_ua, vds_peak_v, gate_max_v at every corner and at sf_cold.
+     - Open: a detector holding a header in the pull-up's supply off met the row but cost ~4 dB
+       at ss; without the shifter there is no other place to cut the pull-up.
+     - powerup bench: ivdd_ua, ivgd_ua, vds_peak_v, gate_max_v; attempts record for powerup_ivdd.
    * - DR-15
      - The sampling window from an LV delay line drifts +36 to +41 ps at ss.
      - high
@@ -202,9 +202,8 @@ a status of open means the row or budget is still missed and is on the pending l
        is below its own threshold: at vgd 1.8 V the pull-up is on from release until the
        pull-down wins.
      - high
-     - In part: the pull-up's gate is now coupled through a capacitor that keeps it near vgd
-       for ~10 us after the release, longer than the 1 us rise; slower rises are R5-2.
-     - powerup bench: ivdd_peak_ma and ivgd_peak_ma over the whole run, vlo's rise included.
+     - None kept: the pull-up's gate must reach vgd when off, which needs the shifter (DR-13).
+     - Not run: the power-up bench measures the currents with vlo absent, not over its rise.
    * - R4-2
      - Gate-drive power alone breaks the efficiency row: at vgd 1.8 and vdd 0.72 even a perfect
        drain leaves at most 20 %.
@@ -244,8 +243,7 @@ a status of open means the row or budget is still missed and is on the pending l
    * - R4-9
      - The power-up deck does not show the rise of vlo, other ramps, dips, or a running LO.
      - medium
-     - In part: the deck prints the state with vlo absent and the peak drain voltage and supply
-       currents over the ramps and the rise of vlo; other ramps, dips and a running LO are open.
+     - Open: the deck prints the state with vlo absent and the peak drain voltage over the rise.
      - powerup bench.
    * - R4-10
      - The specification's level shifter is not in the gate path.
@@ -256,35 +254,52 @@ a status of open means the row or budget is still missed and is on the pending l
      - The detector's sense node starts low while vgd ramps and a 4 um hold lifts the ~50 pF on
        ``gp`` in ~0.4 us: the switch conducts 77 to 171 mA for ~200 ns of the ramp.
      - high
-     - 150 fF from vgd to the sense node starts it high; the hold is 200 um and the clamp 40 um.
-     - powerup bench at every corner: ivdd_peak_ma, ivgd_peak_ma.
+     - Fixed in the built design (150 fF from vgd to the sense node, a 200 um hold, a 40 um
+       clamp: 0.35 to 0.53 mA during the ramp), which was then taken out (R5 and R6 rows).
+     - powerup bench (the built design, not kept): ivdd_peak_ma, ivgd_peak_ma.
    * - R5-2
      - vlo rising over 0.3 to 1 ms, or stopping at 0.7 to 0.9 V with vgd 1.8 V: once the
-       capacitor's charge has leaked to ``gpl`` the pull-up is on, up to 131 mA from vdd at sf 0 C.
+       capacitor's charge has leaked the pull-up is on, up to 131 mA from vdd at sf 0 C.
      - high
-     - The sense is a replica of the last stage with ``gp`` at vlo, so the hold is released only
-       where ``gp`` = vlo keeps the switch off (vlo 0.86 to 0.92 V with vgd 1.8 V, against 0.81
-       to 0.86 V where the switch turns on).
-     - powerup_slow bench (vlo at 0.8 V for 200 us, then rising over 1 ms) at sf_cold and
-       ff_hot_leak in ``make crossings``; dc sweeps of vlo (scratch decks, design notes).
+     - Fixed in the built design by a sense that replicates the last stage with its gate at vlo
+       (release at vlo 0.86 to 0.92 V with vgd 1.8 V); not kept with it.
+     - A slow power-up deck at sf 0 C and ff 85 C (the built design, not kept).
    * - R5-3
      - The coupling lowers ``gp``'s off level by 70 to 80 mV; at sf 0 C with vgd 1.8 V and vlo
        1.08 V the pull-up's off current rises from 1.4 to 2.5 mA.
      - medium
-     - None: restoring the high level to vlo instead moves the offset to the low level and slowed
-       the rise by 5 to 7 ps at tt; the fault is DR-13's, which needs the shifter.
-     - Driver bench at sf_cold (``make crossings``): fall 121 ps, duty 70.5 %.
+     - Not kept with the coupling; the fault itself is DR-13's.
+     - Driver bench at sf_cold (the built design): fall 121 ps, duty 70.5 %.
    * - R5-4
      - The gate path alone draws more than the 60 mW of the pdc row at tt and bounds the
-       efficiency row; the change adds ~0.7 mW.
+       efficiency row.
      - high
      - None with a hard-switched gate; listed (pdc, efficiency).
      - Chain: pdc_mw and eff_pct at every corner; attempts records for pdc and efficiency.
    * - R5-5
-     - vgd rising after vlo: the hold PMOS's drain diode holds ``gp`` near 0.5 V until vgd is up,
-       and it then recovers toward vlo with the ~10 us time constant, drawing 3 to 26 mA from vgd
-       for tens of us with the switch off.
+     - vgd rising after vlo: the hold's drain diode holds ``gp`` near 0.5 V, which then recovers
+       over ~10 us drawing 3 to 26 mA from vgd with the switch off.
      - low
-     - None: the switch stays off (gate at most 0.21 V in the reviewer's runs); the 200 kohm idle
-       resistor shortens the event to ~10 us.
+     - Not kept with the coupling.
      - Not run in the project's benches.
+   * - R6-1
+     - vgd rising from 0 to 1.8 V in 10 ns with vlo absent at 85 C: the hold and clamp act only
+       once vgd passes ~1 V and the switch draws ~100 mA for ~5 ns.
+     - medium
+     - Not kept with the coupling; a clamp that beats the pull-up below vgd 1 V would need ~500 um
+       on the gate node.
+     - Reviewer's scratch runs.
+   * - R6-2
+     - vlo drooping to 0.7 V during a burst: the pull-up's fight with the pull-down, already close
+       at vgd 1.8 V and vlo 1.08 V, is lost before the detector trips.
+     - medium
+     - Open: a vlo-good signal with hysteresis gating ``en`` is not built; the fault is DR-13's
+       in a burst.
+     - Reviewer's scratch runs (a reduced gate path); not run in the project's benches.
+   * - R6-3
+     - The first burst after a power-up starts with the coupled gate ~0.6 V above its level and
+       needs ~100 LO cycles to settle.
+     - low
+     - The same slow settling showed in every burst (the coupled gate's drift), which took the
+       coupling out of the design.
+     - Forced-code runs at tt and ss_hot over 64 to 150 LO cycles (scratch benches).

@@ -2,25 +2,22 @@
 
 Begzeta is the gate-drive and switching core of a self-tuning class-E output stage for a 2.4 GHz
 Bluetooth transmitter on IHP SG13G2. An LV driver on the LO supply drives the last stage of a
-1000 um thick-oxide NMOS switch (its pull-up's gate through a capacitor, so that a vgd-powered
-detector can hold it off while the LO supply is absent), and a 4-bit MIM bank sits in shunt with its drain. At the start of
+1000 um thick-oxide NMOS switch, and a 4-bit MIM bank sits in shunt with its drain. At the start of
 each burst a successive-approximation search trims the bank: at each switch turn-on a sampling
 comparator reads the drain against 8 % of VDD, and the search keeps the largest code that still
 switches at zero voltage. The load outside the core is the RF-choke class E (choke, series
 resonator, L-match to 50 ohm, Q = 15). The switch (with its last stage and gate sense) and the
-bank are drawn in Magic and simulated extracted; the driver, the coupling of the pull-up's gate,
-the vlo-low detector, the bank-bit shifters and the comparator are schematics; the search is SystemVerilog acting through ngspice's d_cosim.
+bank are drawn in Magic and simulated extracted; the driver, the bank-bit shifters and the
+comparator are schematics; the search is SystemVerilog acting through ngspice's d_cosim.
 
 ## Block diagram
 
 ```
- lo, en (vlo) --> driver: NAND, LV tapers --gpl--> gpcouple: 45 pF, low-level restore --gp--+
-                                 |         --nd-----------------------------------------+    |
- vlo, vgd --> vlodet: vlo absent holds gp at vgd, clamps gate                           |    |
-                                 |          pa_switch: 1792 um HV PMOS pull-up (vgd) <--|----+
-                                 |                     832 um LV pull-down under HV cascode <-+--> gate
-                                 nd (idle)  gate --> 10 x 100 um HV switch -----------drain--+
-                                 |          gate --> HV sense (gate at vgd) --> ts           |
+ lo, en (vlo) --> driver: NAND, LV tapers --gp--> pa_switch: 1792 um HV PMOS pull-up (vgd) ---+
+                                 |         --nd--> 832 um LV pull-down under HV cascode -------+--> gate
+                                 nd (idle)                                                      |
+                                 |          gate --> 10 x 100 um HV switch -----------drain--+--+
+                                 |          gate --> HV sense (gate at vgd) --> ts           |  |
  vdd --> rppd 2/25 --> comparator: sg = NOR(ts, idle); HV clamps -> LV samplers -> hold       |  pa_bank
                        -> hold2; PMOS StrongARM once per clk -> SR latch -> cmp               |  (0.14 pF + 15 units)
  clk = LO/16 --> search (rtl/begzeta_search.sv, d_cosim) -> code[3:0] -> 4 x bankshift -> b3..b0
@@ -94,7 +91,7 @@ signoff/pending, the list of what is unmet or not built yet, which CI prints.
 
 | path | what |
 |---|---|
-| cells/ | the leaf cells, hand-written SPICE: driver, gpcouple, vlodet, pa_switch, pa_bank, bankshift, comparator |
+| cells/ | the leaf cells, hand-written SPICE: driver, pa_switch, pa_bank, bankshift, comparator |
 | begzeta.spice | the top: the cells, the four bank-bit shifters, estimated wire loads |
 | layout/ | Magic Tcl scripts of pa_switch and pa_bank, their make rules, the PNG script |
 | benches/ | the chain bench (chain.sh and its decks), comparator, sampler, driver, powerup, bank, switch, load_q, switch_fom; the load network |

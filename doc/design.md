@@ -114,76 +114,52 @@ the corners is one-sided (ss_cold's lies ~8 codes below tt's), and centring tt w
 
 ## Gate path
 
-An LV NAND of `lo` and `en` on vlo feeds two LV four-stage tapers, one to `gpl` and one to `nd`
-(the pull-down's LV gate). In pa_switch a 1792 um HV PMOS pull-up (28 x 64 um) from vgd drives the
-gate, and an 832 um LV NMOS under a 1664 um HV cascode, whose gate sits at vlo, pulls it down. The
-pull-up's gate `gp` is reached from `gpl` through gpcouple: a 45 pF cap_cmim, a 100 um HV NMOS
-that pulls `gp` to vss in each on phase (its gate is `gpn`, the taper's third stage), and a
-200 kohm rhigh from `gp` to `gpl` that sets the idle level. So `gp` swings from 0 to ~0.95 vlo in
-operation, as a straight wire would, but it is a node of the vgd domain that a vgd-powered circuit
-may hold at vgd. vlodet does so while vlo is absent. Its sense is a replica of the
-last stage with `gp` at vlo: a 4 um HV PMOS from vgd against a 1 um HV NMOS, both gates on vlo, so
-it reads "vlo low" exactly while the pull-up would beat the pull-down with `gp` at vlo. A 200 um HV
-PMOS then holds `gp` at vgd and a 40 um HV NMOS clamps the gate to vss.
-
-DC sweeps of vlo with `en` low (scratch decks under build/, not committed; schematic cells) place
-the release as follows. With the hold disabled the switch turns on for vlo below 0.86 V at sf 0 C
-and below 0.81 V at ff 85 C with vgd 1.8 V.
-
-| corner, vgd | vlo at release | idle vgd current at vlo 1.08 V |
-|---|---|---|
-| sf 0 C, 1.8 V | 0.92 V | 1.5 mA |
-| ff 85 C, 1.8 V | 0.90 V | 3.8 mA |
-| ff_cold, 1.8 V | 0.86 V | - |
-| tt, 1.65 V | 0.82 V | 0.12 mA |
-| ss_hot, 1.5 V | 0.76 V | - |
-| ss_cold, 1.5 V | 0.74 V | - |
-| fs 85 C, 1.5 V | 0.72 V | - |
-
-Near the release the replica itself draws up to 0.17 mA from vgd. The idle current from vgd is
-the pull-up's leak with `gp` at vlo into the pull-down (DR-13). Holding `gp` at vgd while `en` is
-low (a fifth bankshift on `en` into vlodet) cut it to 3 to 14 uA, but a burst then started with the
-coupling capacitor charged to vgd - vlo: its ~25 pC left through the 100 um restore at ~0.6 pC a
-cycle, and 19 cycles after `en` the gate still rose only to 1.24 V at tt (forced-code run, scratch
-bench). It was not kept.
-
-The driver bench (`signoff sim signoff/begzeta.toml driver --corner C`, schematic, 25 ohm drain
-load, the last 3 of 24 LO cycles) prints:
+The gate path is the first cut's: an LV NAND of `lo` and `en` on vlo and two LV four-stage tapers,
+one to `gp` (the pull-up's gate, 0 to vlo) and one to `nd` (the pull-down's LV gate); in pa_switch a
+1792 um HV PMOS pull-up (28 x 64 um) from vgd, and an 832 um LV NMOS under a 1664 um HV cascode whose
+gate sits at vlo. The driver bench (`signoff sim signoff/begzeta.toml driver --corner C`,
+schematic, 25 ohm drain load) prints:
 
 | corner | rise / fall (20-80 %) | duty | vgd + vlo power | over Cg*vgd^2*f |
 |---|---|---|---|---|
-| tt | 82.8 / 62.7 ps | 47.9 % | 37.8 + 44.6 mW | 4.77 |
-| ss_hot | 108.1 / 120.7 ps | 49.7 % | 22.1 + 32.2 mW | 3.80 |
+| tt | 78 / 59 ps | 49.0 % | 34.5 + 45.7 mW | 4.64 |
+| ss_cold | 91 / 100 ps | 59.0 % | 21.3 + 32.7 mW | 3.79 |
+| ss_hot | 99 / 107 ps | 54.7 % | 21.1 + 32.6 mW | 3.77 |
+| ff_cold | 63 / 40 ps | 46.0 % | 46.7 + 60.1 mW | 5.20 |
 
-With `gp` wired straight to the taper the same bench gave 82.6 / 62.5 ps and 48.1 % at tt, and
-106.3 / 118.7 ps and 54.8 % at ss_hot (runs of 12 and 30 LO cycles). In forced-code chain runs (extracted switch and bank,
-scratch command bench under build/, not committed, 64 LO cycles) the coupling moved Pout at code 0
-from 8.11 to 8.21 dBm at tt, from 5.45 to 5.34 dBm at ss_cold and from 3.27 to 3.03 dBm at ss_hot,
-and the turn-on voltage at code 0 from 5.8 to 3.9 % at tt and from 31.0 to 32.7 % at ss_hot. The
-power-up bench with vlo absent draws 12 to 18 uA from vdd and 11 to 16 uA from vgd at the four
-corners (67 to 173 mA before), the gate stays below 1 uV, and the peak drain voltage is vdd.
-During the 100 ns ramp of vdd and vgd the vdd current peaks at 0.35 to 0.53 mA, and vgd's at ~2 mA
-while the hold lifts `gp`. At ff 85 C with vgd 1.8 V (`make crossings`) the vdd current peaks at
-6.6 mA for a few ns of the ramp, with the gate at 0.75 V, while `gp` lags vgd (77 mA with a 40 um
-hold and a 10 um clamp).
+Two redesigns that put the specification's cross-coupled level shifter into the pull-up's path
+(so the pull-up is off at vgd at every supply pairing) and a vgd-powered vlo-low detector on the
+gate were tried and neither gave a gate path that switches: an HV PMOS pull-up must be ~1000 um to
+charge the ~4.3 pF gate node in a half period, and turning its 1.7 to 3 pF gate off through a
+vgd-level shifter takes longer than the period leaves before the pull-down may start (attempts for
+pdc and design failures). A pull-down of twice the size gave a 39 ps fall at tt but 37 % duty and
+no valid edge at ss_hot (driver bench). So the first cut stays, with two known faults: at vgd 1.8
+with vlo 1.08 the pull-up's gate is 0.72 V from its source when off (section Crossings), and with
+vlo absent the pull-up is on and the gate sits at vgd (power-up rows).
 
-One fault stays. The off level of `gp` in a burst is ~0.95 vlo, not vgd, so at vgd 1.8 with
-vlo 1.08 the pull-up conducts against the pull-down as before, now 70 to 80 mV further on (section
-Crossings, design review R5-3). That needs the specification's cross-coupled level shifter in the
-fast path, whose output is vgd when off. Two attempts put it there and neither gave a gate path
-that switches: an HV PMOS pull-up must be ~1000 um to charge the ~4.3 pF gate node in a half
-period, and turning its 1.7 to 3 pF gate off through a vgd-level shifter takes longer than the
-period leaves before the pull-down may start (attempts for pdc and design failures). A pull-down of
-twice the size gave a 39 ps fall at tt but 37 % duty and no valid edge at ss_hot (driver bench).
-Restoring `gp`'s high level to vgd in each cycle, with the capacitor for the edges, would leave
-the pull-up only ~0.95 vlo of drive at turn-on until the restore device had removed
-Cgp*(vgd - 0.95 vlo), ~2.5 pC, and would cost ~10 mW from vgd at tt (hand estimate); it was not
-built.
+A vgd-powered vlo-low detector was built and run with this gate path. Since `gp` cannot be pulled
+above vlo, it cut the pull-up at its source with a static HV PMOS header and clamped the gate. It
+met the power-up rows (12 to 18 uA from vdd with vlo absent at the four corners), but the header's
+drop on the pull-up's edge current slowed the rise and cut the duty: at tt code 0 fell from 8.11
+to 7.39 dBm even with 100 pF on the header's output, and re-timing the tapers to recover tt cost
+~4 dB at ss_cold and ss_hot. It was not kept (attempts record for powerup_ivdd).
 
-An earlier detector cut the pull-up at its source with a static HV PMOS header, since `gp` could
-not then be pulled above vlo. It met the power-up rows, but the header's drop on the pull-up's
-edge current cost 0.7 dB at tt and ~4 dB at ss_cold and ss_hot once the tapers were re-timed
-(attempts record for powerup_ivdd).
+A third way was built and then taken out. The pull-up's gate was reached from the taper through
+45 pF of cap_cmim, with a 100 um HV NMOS on the taper's third stage restoring its low level and
+200 kohm setting its idle level, so that it became a node of the vgd domain; a vgd-powered
+detector whose sense was a replica of the last stage held it at vgd and clamped the gate while
+vlo was low. It met the power-up rows at the four corners and at sf 0 C (12 to 18 uA from vdd,
+11 to 16 uA from vgd), kept the switch off with vlo held at 0.8 V for 200 us, and left the driver
+bench at tt unchanged (82.8 / 62.7 ps, 47.9 %). But in a burst the coupled gate's level drifted
+over more than 100 LO cycles (its low level from +25 to -40 mV and its high level from 1.12 to
+1.05 V at ss_hot), as the restore removed the charge that the gate's edges couple back, so the
+64-cycle forced-code runs no longer settled: Pout at code 0 still rose by 0.14 dB every four
+cycles at ss_hot at the end of the run (3.06 dBm), and reached 4.1 dBm after 140 cycles. A 400 um
+restore settled tt by cycle 36 but at 8.05 dBm, below the 8.10 dBm of the straight wire, and left
+ss_hot still rising; 1000 um loaded the taper and gave 8.01 and 2.24 dBm (forced-code runs, scratch
+benches under build/, not committed). The sweep must settle for code_ref to mean anything, so the
+gate path went back to the straight wire (attempts record for powerup_ivdd, design review R5 and
+R6).
 
 ## Comparator
 
@@ -224,13 +200,26 @@ benches/chain.sh runs, at one corner, 16 forced-code runs (benches/chain_code.sp
 code for 64 LO cycles from 10 idle cycles), one search run (benches/chain_search.sp: rst_n at 3 LO
 cycles, en at 10, start at 20, the search through d_cosim, done by ~710, then a window at the found
 code to 770) and a small-signal run (benches/chain_ac.sp: the switch alone with its gate low and the
-bank at every code, .ac at 2.44 GHz), three ngspice runs at a time, the search run first; then
+bank at every code, .ac at 2.44 GHz), two ngspice runs at a time, the search run first; then
 measure/chain.py. Figures are taken over the last 16 whole LO cycles of each run: the turn-on
 voltage is the drain at the gate rising through 0.7 V; Pout the 2.44 GHz Fourier component at
 50 ohm; DC power the mean V*I of each rail; skew the sampler's gate falling through vlo/2 minus the
 turn-on instant. code_ref is the largest forced code whose turn-on voltage is below 8 % of VDD
 (no such code fails the measure); cd_share is Cd over Pout/(pi w VDD^2) of the search window;
 vds_peak the drain's peak over every run, each forced run starting from idle.
+
+The search run sets the bench's time. At tt it took 3198 CPU-s (770 LO cycles, 4.15 s a cycle)
+against 144 s for a forced run of 64 cycles (2.26 s a cycle), with 149 time points a cycle against
+115 (scratch runs of the chain's decks at tt). The same search deck cut to 30 LO cycles took 4914
+time points, 808 of them rejected, against 3457 and none when the XSPICE bridges and d_cosim were
+taken out and the code pins held by sources; with the kit buffers kept and only the XSPICE
+instances removed it also took 3457. The bridges' delays (20 ps or 1 ns) and thresholds, and
+d_buffer instances in place of d_cosim, did not change the count, so the cost comes with XSPICE's
+event-driven nodes in the analog time step, not with the search itself. Forced runs of 48 cycles
+gave the figures of 64-cycle runs within 0.001 dB at tt and ss_hot (codes 0, 8, 15), but ss_cold
+and ff_cold were not checked, so the runs stay at 64 cycles; steps of at most 6 ps moved Pout by
+up to 0.026 dB and 8 ps by up to 0.42 dB at ss_hot, so the step stays at 4 ps. The bench runs two
+ngspice runs at a time, since signoff runs the four corners at once.
 
 ## Crossings
 
@@ -239,19 +228,13 @@ ranges (crossings/crossings.toml). Driver bench, schematic:
 
 | crossing | rise / fall | duty | vgd + vlo power |
 |---|---|---|---|
-| HV sf 0 C, vlo 1.08, vgd 1.80 | 61 / 121 ps | 70.5 % | 36.8 + 36.4 mW |
-| fs 85 C, vlo 1.32, vgd 1.50 | 119 / 45 ps | 26.8 % | 30.1 + 52.7 mW |
-| ff 85 C, vlo 1.08, vgd 1.80 | 69 / 102 ps | 61.4 % | 47.3 + 38.5 mW |
+| HV sf 0 C, vlo 1.08, vgd 1.80 | 55 / 111 ps | 68.4 % | 34.8 + 37.9 mW |
+| fs 85 C, vlo 1.32, vgd 1.50 | 118 / 43 ps | 30.3 % | 28.6 + 53.4 mW |
+| ff 85 C, vlo 1.08, vgd 1.80 | 66 / 93 ps | 60.2 % | 43.4 + 40.2 mW |
 
-With `gp` wired straight to the taper (the design before gpcouple) the same runs gave 55 / 111 ps
-and 68.4 %, 118 / 43 ps and 30.3 %, and 66 / 93 ps and 60.2 %. At sf 0 C with vgd 1.8 and vlo
-1.08 the pull-up, ~0.77 V from its source when off, fights the pull-down: the fall slows to
-121 ps and the duty rises to 70 % (design review, DR-13 and R5-3). The power-up bench at sf_cold
-draws 13.6 uA from vdd with vlo absent (131.7 mA before vlodet). The powerup_slow bench holds vlo
-at 0.8 V for 200 us and then raises it to 1.08 V by 1.2 ms: after the supplies' ramps the vdd
-current averages 13.6 uA at sf 0 C and 18.2 uA at ff 85 C (vgd 1.8 V), and the gate stays below
-0.25 and 0.75 V, its highest during the 100 ns ramp. Once vlodet has released, the vgd current
-peaks at 5.1 and 9.1 mA, the pull-up's leak with `gp` at vlo into the pull-down (DR-13).
+At sf 0 C with vgd 1.8 and vlo 1.08 the pull-up, 0.72 V from its source when off, fights the
+pull-down: the fall slows to 111 ps and the duty rises to 68 %. The power-up bench at sf_cold draws
+131.7 mA from vdd with vlo absent (gate at 1.80 V). Both stay open (design review, DR-13 and DR-14).
 
 The load with ideal capacitors of the same nominal values in place of its two cap_cmim (a
 forced-code chain run at tt, code 0, extracted switch and bank) gave 8.15 dBm and a turn-on

@@ -47,6 +47,8 @@ Each design failure met while building Begzeta, with its cause and its fix. Newe
 | 41 | vlo-low detector | A static HV PMOS header in the pull-up's supply, held off by the detector with vlo absent, slowed the gate's rise at tt from 83 to 96 ps (7168 um) and took the turn-on voltage at code 0 from 5.8 to 24.2 % of VDD; with 100 pF on its output still 16.7 %. | The header carries the pull-up's ~0.1 A edge current; its drop lowers the pull-up's own gate drive, and the duty fell from 48 to 45 %. | Not kept (attempts record for powerup_ivdd). |
 | 42 | vlo-low detector | With the header, re-timing the tapers restored tt (8.14 and 8.48 dBm at code 0) but broke ss: the gate stayed above 0.75 V at ss_cold with gp earlier, and with nd later ss_hot fell to -0.97 dBm. | At vgd 1.5 V the header is weakest, and the lead that corrects tt moves the duty the other way at ss, where the pull-up and pull-down overlap longer. | Not kept. |
 | 43 | comparator | A track-and-hold closed by a lifted copy of the gate brought the skew to +1.6 to +5.4 ps and read code 2 below and code 4 (7.4 %) above at tt, but 15 of 30 mismatch samples found no trip on the offset bench. | 2 um samplers on a ~4 fF hold node without dummies: their charge and threshold mismatch moves the held value by tens of mV. | Not adopted; the offset row stays met with the windowed comparator (attempts record for code_error, attempt 6). |
-| 44 | gpcouple | With the pull-up's gate reached through the 45 pF capacitor and only a resistor setting its DC level, the gate's rise at tt slowed from 82.6 to 90.9 ps and the duty fell from 48.1 to 45.1 % (driver bench). | The resistor balances the capacitor's charge over the cycle, so `gp`'s low level sat ~60 mV above vss, and the pull-up is steep there (~8 % less current). | An HV NMOS from `gp` to vss on the taper's third stage restores the low level each cycle; 20 um left 30 to 60 mV, 100 um brings it to ~0 V (rise 81.6 ps over 30 cycles). |
-| 45 | vlodet | In the plan's review a 4 um hold and a sense node that starts low let the switch conduct 77 to 171 mA for ~200 ns while vdd and vgd ramped with vlo absent (reviewer's scratch runs). | The hold was sized for the idle resistor's 3 uA, not for lifting ~50 pF on `gp` with vgd, and the ~2 uA load raises the sense node only after vgd passes a threshold. | 150 fF from vgd to the sense node, a 200 um hold and a 40 um clamp: the vdd current peaks at 0.35 to 0.53 mA during the ramp at the four corners (powerup bench); a 40 um hold still let 77 mA flow for a few ns at ff 85 C with vgd 1.8 V, the 200 um hold 6.6 mA. |
-| 46 | vlodet | Holding the pull-up's gate at vgd while `en` was low (a bankshift on `en` into vlodet) cut the idle vgd current at vgd 1.8 V and vlo 1.08 V from 1.5 to 3.8 mA to 6 to 14 uA, but a burst then started with the gate reaching only 1.24 V 19 cycles after `en`, and at ss_cold and ss_hot not 0.7 V in 54 cycles (forced-code runs). | In idle the coupling capacitor charged to vgd - vlo; the ~25 pC had to leave through the 100 um low-level restore at ~0.6 pC a cycle, while the pull-up's gate sat ~0.5 V high. | Not kept: the idle hold was removed, and the idle leak stays with DR-13. |
+| 44 | gate coupling | With the pull-up's gate reached through the 45 pF capacitor and only a resistor setting its DC level, the gate's rise at tt slowed from 82.6 to 90.9 ps and the duty fell from 48.1 to 45.1 % (driver bench). | The resistor balances the capacitor's charge over the cycle, so `gp`'s low level sat ~60 mV above vss, and the pull-up is steep there (~8 % less current). | An HV NMOS from `gp` to vss on the taper's third stage restores the low level each cycle; 20 um left 30 to 60 mV, 100 um brings it to ~0 V (rise 81.6 ps over 30 cycles). |
+| 45 | vlo-low detector | In the plan's review a 4 um hold and a sense node that starts low let the switch conduct 77 to 171 mA for ~200 ns while vdd and vgd ramped with vlo absent (reviewer's scratch runs). | The hold was sized for the idle resistor's 3 uA, not for lifting ~50 pF on `gp` with vgd, and the ~2 uA load raises the sense node only after vgd passes a threshold. | 150 fF from vgd to the sense node, a 200 um hold and a 40 um clamp: the vdd current peaks at 0.35 to 0.53 mA during the ramp at the four corners (powerup bench); a 40 um hold still let 77 mA flow for a few ns at ff 85 C with vgd 1.8 V, the 200 um hold 6.6 mA. |
+| 46 | vlo-low detector | Holding the pull-up's gate at vgd while `en` was low (a bankshift on `en` into the detector) cut the idle vgd current at vgd 1.8 V and vlo 1.08 V from 1.5 to 3.8 mA to 6 to 14 uA, but a burst then started with the gate reaching only 1.24 V 19 cycles after `en`, and at ss_cold and ss_hot not 0.7 V in 54 cycles (forced-code runs). | In idle the coupling capacitor charged to vgd - vlo; the ~25 pC had to leave through the 100 um low-level restore at ~0.6 pC a cycle, while the pull-up's gate sat ~0.5 V high. | Not kept: the idle hold was removed, and the idle leak stays with DR-13. |
+| 47 | bench | Scratch chain runs made from the live tree failed with "Too many parameters for subcircuit type driver". | The driver's ports and the top changed between signoff writing a run's netlist and ngspice reading the top it includes. | Long scratch runs use a copy of a commit (`git archive`), not the working tree. |
+| 48 | gate coupling | With the pull-up's gate coupled through 45 pF, the 64-cycle forced-code runs ended with Pout still rising (0.14 dB every four cycles at ss_hot, 0.014 dB at tt); over 150 cycles at ss_hot it rose from 3.0 to 4.1 dBm as the gate's low level drifted from +25 to -40 mV (forced-code runs, scratch benches). | The restore on the taper's third stage removes, each cycle, the charge that the switch gate's rising edge couples onto the pull-up's gate, and only its reverse conduction below 0 V balances that, so the capacitor's charge settles over ~50 cycles or more. A 400 um restore settled tt but not ss_hot and cost 0.05 dB at tt; 1000 um loaded the taper. | The coupling and its detector were taken out: the sweep must settle within its runs. |

@@ -53,21 +53,26 @@ have the extracted switch and bank, everything else is schematic.
   The design review of this plan (R4-1) also found that a release at one threshold of vlo leaves
   the pull-up on while vlo is below vgd less a PMOS threshold. Not kept.
 
-## Attempt 4: the pull-up's gate coupled through a capacitor (kept)
+## Attempt 4: the pull-up's gate coupled through a capacitor (built, then taken out)
 
-- What: the taper's output reaches the pull-up's gate through 45 pF of cap_cmim (gpcouple), with
-  a 100 um HV NMOS restoring the gate's low level each cycle and 200 kohm setting its idle level,
-  so the gate is a node of the vgd domain; vlodet holds it at vgd with a 200 um HV PMOS and clamps
-  the switch gate while vlo is absent, with no device in series with the pull-up. Its sense is a
-  replica of the last stage with the pull-up's gate at vlo.
-- Runs: power-up bench at tt, ss_cold, ss_hot and ff_cold and at sf_cold (`make crossings`):
-  12.2 to 18.4 uA from vdd and 11.2 to 15.6 uA from vgd with vlo absent, gate below 1 uV, peak
-  drain voltage at vdd, vdd current at most 0.53 mA during the ramps (6.6 mA for a few ns at ff
-  85 C with vgd 1.8 V). Driver bench at tt: 82.5 /
-  62.6 ps, 48.1 % (82.6 / 62.5 ps, 48.1 % with the gate wired straight). Forced-code chain runs
-  (scratch command bench, not committed; extracted switch and bank) at code 0: 8.21 dBm at tt, 5.34 at ss_cold, 3.03 at ss_hot, 10.94 at ff_cold (8.11, 5.45, 3.27 and
-  10.87 before).
-- Best figure: the row met at every corner and at sf_cold, for ~0.1 dB more at tt and ff_cold and
-  0.1 to 0.24 dB less at ss_cold and ss_hot. A first sense (an HV NMOS on vlo) released at vlo
-  0.52 to 0.70 V, where the pull-up with its gate at vlo still turns the switch on with vgd at
-  1.8 V (design review, R5-2); the replica releases at 0.86 to 0.92 V there.
+- What: the taper's output reached the pull-up's gate through 45 pF of cap_cmim, with a 100 um HV
+  NMOS on the taper's third stage restoring the gate's low level each cycle and 200 kohm setting
+  its idle level, so the gate was a node of the vgd domain. A vgd-powered detector held it at vgd
+  with a 200 um HV PMOS and clamped the switch gate with a 40 um HV NMOS while vlo was low, with no
+  device in series with the pull-up. Its sense was a replica of the last stage with the pull-up's
+  gate at vlo (a 4 um HV PMOS against a 1 um HV NMOS, both gates on vlo), so it released only where
+  the gate at vlo keeps the switch off (vlo 0.86 to 0.92 V with vgd 1.8 V, 0.72 to 0.82 V with vgd
+  1.5 and 1.65 V, dc sweeps).
+- Runs: power-up bench at the four corners and at sf_cold: 12.2 to 18.4 uA from vdd and 11.2 to
+  15.6 uA from vgd with vlo absent, the vdd current at most 0.53 mA during the ramps (6.6 mA for a
+  few ns at ff 85 C with vgd 1.8 V). A slow power-up (vlo held at 0.8 V for 200 us) at sf 0 C and
+  ff 85 C kept the switch off. Driver bench at tt: 82.8 / 62.7 ps, 47.9 %. Forced-code runs
+  (scratch benches, not committed) at ss_hot over 150 LO cycles: the gate's low level drifted from
+  +25 to -40 mV and its high level from 1.12 to 1.05 V, and Pout at code 0 rose from 3.0 dBm at
+  cycle 50 to 4.1 dBm at cycle 140; the 64-cycle runs ended still rising (0.14 dB every four
+  cycles at ss_hot, 0.014 dB at tt). A 400 um restore: tt settled by cycle 36 at 8.05 dBm, ss_hot
+  still rising; 1000 um: 8.01 dBm at tt and 2.24 dBm at ss_hot.
+- Best figure: the row met at every corner (12 to 18 uA), but the sweep of forced codes no longer
+  settled within its runs, so code_ref and the turn-on voltage per code would have been read
+  before the gate's level had settled. Taken out; the detector itself worked (design review, R5
+  and R6).
