@@ -28,8 +28,8 @@ comparator are schematics; the search is SystemVerilog acting through ngspice's 
 
 ## Results
 
-Figures from one run of `bash .ci/run` on a clean clone of this design (2026-12-24, commit 7d6633c; the
-two runs of 2026-12-23 and 2026-12-24 gave the same figures): the chain bench
+Figures from one run of `bash .ci/run` on a clean clone of this design (2026-12-24, commit 13cf9eb;
+the runs of 2026-12-23 and of 7d6633c gave the same figures): the chain bench
 on the drawn, extracted pa_switch and pa_bank with the driver, bank shifters and comparator as
 schematics, the search acting through d_cosim. "open" rows stand on signoff/pending with their
 reasons and analysis.
@@ -57,9 +57,12 @@ pass DRC and LVS (signoff/pa_switch.toml: switch_ron 2.68 ohm at tt, 4.41 ohm at
 signoff/pa_bank.toml: Q of the switched bank 15.5 at ss_hot, extracted). Why the open rows are out
 of reach is in the design notes and the attempts records.
 
-CI wall time: 5547 s on 8 cores (`bash .ci/run` on a clean clone, exit 0); the spec stage of begzeta.toml took 5320 s of wall in that run, most of it the chain bench
-(16 forced-code runs of 64 LO cycles and the 770-cycle search run, three at a time, beside the other
-corners), against the 30-minute aim.
+CI wall time: 3662 s on 8 cores (`bash .ci/run` on a clean clone of 13cf9eb, exit 0), against
+the 30-minute aim. The spec stage of begzeta.toml took 3501 s, most of it the chain bench at the
+four corners at once, each corner running two ngspice runs at a time: the 770-cycle search run in
+one slot and the 16 forced-code runs of 64 LO cycles one after another in the other. The search
+run alone takes ~3200 CPU-s at tt (4.15 s a LO cycle against 2.26 s for a forced run), since
+XSPICE's bridges add ~40 % more time points (design notes, section Chain bench).
 
 ![chain waveforms](doc/chain_tt.png)
 

@@ -62,7 +62,7 @@ have the extracted switch and bank, everything else is schematic.
   device in series with the pull-up. Its sense was a replica of the last stage with the pull-up's
   gate at vlo (a 4 um HV PMOS against a 1 um HV NMOS, both gates on vlo), so it released only where
   the gate at vlo keeps the switch off (vlo 0.86 to 0.92 V with vgd 1.8 V, 0.72 to 0.82 V with vgd
-  1.5 and 1.65 V, dc sweeps).
+  1.5 and 1.65 V, dc sweeps in scratch decks).
 - Runs: power-up bench at the four corners and at sf_cold: 12.2 to 18.4 uA from vdd and 11.2 to
   15.6 uA from vgd with vlo absent, the vdd current at most 0.53 mA during the ramps (6.6 mA for a
   few ns at ff 85 C with vgd 1.8 V). A slow power-up (vlo held at 0.8 V for 200 us) at sf 0 C and
@@ -74,5 +74,5 @@ have the extracted switch and bank, everything else is schematic.
   still rising; 1000 um: 8.01 dBm at tt and 2.24 dBm at ss_hot.
 - Best figure: the row met at every corner (12 to 18 uA), but the sweep of forced codes no longer
   settled within its runs, so code_ref and the turn-on voltage per code would have been read
-  before the gate's level had settled. Taken out; the detector itself worked (design review, R5
+  before the gate's level had settled. Taken out; the detector met the power-up rows (design review, R5
   and R6).
