@@ -62,7 +62,7 @@ the 30-minute aim. The spec stage of begzeta.toml took 3501 s, most of it the ch
 four corners at once, each corner running two ngspice runs at a time: the 770-cycle search run in
 one slot and the 16 forced-code runs of 64 LO cycles one after another in the other. The search
 run alone takes ~3200 CPU-s at tt (4.15 s a LO cycle against 2.26 s for a forced run), since
-XSPICE's bridges add ~40 % more time points (design notes, section Chain bench).
+the XSPICE instances (the bridges and d_cosim) add ~40 % more time points (design notes, section Chain bench).
 
 ![chain waveforms](doc/chain_tt.png)
 

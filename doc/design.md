@@ -218,8 +218,7 @@ d_buffer instances in place of d_cosim, did not change the count, so the cost co
 event-driven nodes in the analog time step, not with the search itself. Forced runs of 48 cycles
 gave the figures of 64-cycle runs within 0.001 dB at tt and ss_hot (codes 0, 8, 15), but ss_cold
 and ff_cold were not checked, so the runs stay at 64 cycles; steps of at most 6 ps moved Pout by
-up to 0.026 dB and 8 ps by up to 0.42 dB at ss_hot, so the step stays at 4 ps. The bench runs two
-ngspice runs at a time, since signoff runs the four corners at once.
+up to 0.026 dB and 8 ps by up to 0.42 dB at ss_hot, so the step stays at 4 ps.
 
 ## Crossings
 

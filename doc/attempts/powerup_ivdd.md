@@ -74,5 +74,5 @@ have the extracted switch and bank, everything else is schematic.
   still rising; 1000 um: 8.01 dBm at tt and 2.24 dBm at ss_hot.
 - Best figure: the row met at every corner (12 to 18 uA), but the sweep of forced codes no longer
   settled within its runs, so code_ref and the turn-on voltage per code would have been read
-  before the gate's level had settled. Taken out; the detector met the power-up rows (design review, R5
-  and R6).
+  before the gate's level had settled. Taken out; the detector met the power-up rows (design
+  review, R5 and R6).
