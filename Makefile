@@ -3,11 +3,13 @@ SIGNOFF ?= signoff
 # the locked limits file is included by the configurations, not run by itself
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps chain test pytest signoff study study-resonant crossings clean
-all: rtl layout
+.PHONY: all deps chain test pytest signoff study study-resonant crossings band datasheet clean
+all: rtl layout model
 
 include rtl/rtl.mk
 include layout/layout.mk
+include model/model.mk
+include flow/flow.mk
 
 # the Python packages that measure/ and the tests import
 deps:
@@ -18,11 +20,13 @@ deps:
 chain: deps rtl layout
 	$(SIGNOFF) sim signoff/begzeta.toml chain --corner tt
 
-pytest: deps rtl
+pytest: deps rtl model
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+# each configuration's CPU time (its simulations included) is printed after its verdict
+signoff: deps rtl layout model
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; \
+	  bash -c 'TIMEFORMAT="cpu-seconds $$0: %0U user + %0S system, %0R s wall"; time $$1 run $$0' $$c $(SIGNOFF); done
 
 test: logic pytest signoff
 	@echo "pending (open items, printed by CI):"; cat signoff/pending
@@ -38,6 +42,14 @@ study-resonant:
 	@mkdir -p build/study/resonant
 	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/resonant/
 	cd build/study/resonant && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/study/resonant_gate.sp | grep -E '^(pout_dbm|pdrain_mw|pgate_mw|drain_eff_pct|eff_pct|gmin|gmax|vmax) ='
+
+# the search at 2.40, 2.44 and 2.48 GHz at tt (row band_flat), outside CI
+band: deps rtl layout
+	$(SIGNOFF) sim sweeps/band.toml band --corner tt
+
+# the datasheet's curves from the last whole signoff run and the model sweep
+datasheet: deps
+	$(PYTHON) -m measure.datasheet build/signoff/begzeta build/sweep/sweep.csv doc --run "$(RUN)"
 
 # each block's shortest bench once at the crossings of the supply and process ranges
 crossings: deps rtl layout

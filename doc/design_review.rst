@@ -90,7 +90,8 @@ a status of open means the row or budget is still missed and is on the pending l
      - Model equations of the RF choke applied to a finite feed put Pout 0.5 to 1.4 dB off.
      - medium
      - The model takes the feed inductance as a parameter and its current as a state.
-     - Model bench (pending, with the model).
+     - Model bench at every corner: pout_error_db (row model_pout) and von_error_pct; open at
+       ss_cold and ss_hot (attempts record for the model's Pout).
    * - R2-3
      - The literal C1 against the drain capacitance: a large switch passes a ZVS-based reading.
      - medium

@@ -51,3 +51,8 @@ logic-reset: $(RTL_DIR)/tb_reset.vvp
 	  if [ $$status -ne 0 ] || [ -z "$$line" ]; then \
 	    cat $(RTL_DIR)/tb_reset.log; echo "tb_reset did not reach its closing line (exit $$status)" >&2; exit 1; fi; \
 	  echo "$$line"
+
+# the self-checking bench around the Verilog-A model, outside signoff (the configuration's bench "logic")
+.PHONY: logic-bench
+logic-bench:
+	@bash benches/logic.sh

@@ -8,7 +8,9 @@ comparator reads the drain against 8 % of VDD, and the search keeps the largest 
 switches at zero voltage. The load outside the core is the RF-choke class E (choke, series
 resonator, L-match to 50 ohm, Q = 15). The switch (with its last stage and gate sense) and the
 bank are drawn in Magic and simulated extracted; the driver, the bank-bit shifters and the
-comparator are schematics; the search is SystemVerilog acting through ngspice's d_cosim.
+comparator are schematics; the search is SystemVerilog acting through ngspice's d_cosim. A
+Verilog-A model (OpenVAF) gives Pout, efficiency and the turn-on voltage from the code, VDD and the
+corner's block parameters. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -69,23 +71,28 @@ the XSPICE instances (the bridges and d_cosim) add ~40 % more time points (desig
 
 ## Commands
 
-The project needs ngspice, Icarus Verilog, Magic, KLayout, the IHP SG13G2 kit under PDK_ROOT and
-`signoff`, the project's tested sign-off command (`signoff help`), all on this kind of machine. Two
-commands do all the set-up on a fresh machine (they build the search for d_cosim and the two
+The project needs ngspice, Icarus Verilog, OpenVAF, Yosys, OpenROAD with its flow scripts
+(FLOW_HOME), Magic, Netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT and `signoff`, the
+project's tested sign-off command (`signoff help`), all on this kind of machine. Two commands do
+all the set-up on a fresh machine (they build the search for d_cosim, the model and the two
 layouts, and install the Python packages that measure/ and the tests import: numpy, pytest,
 matplotlib):
 
     make chain    # the main job: the whole chain at typical (signoff sim signoff/begzeta.toml chain --corner tt)
     make test     # what CI runs: the logic benches, the unit tests, signoff run on each configuration in signoff/
 
-Further targets: `make study` (the class-E load study at the chosen point), `make study-resonant`
-(the resonant-gate study), `make crossings` (each block's shortest bench at the crossings of the
-supply and process ranges, outside CI), `make layout` and `make layout-png`.
+Further targets: `make model` (the compiled model), `make sweep` (the model over code, supply,
+temperature and corner), `make band` (the search at 2.40, 2.44 and 2.48 GHz at tt, a sweep too long
+for CI), `make datasheet RUN="..."` (the datasheet's curves from the last whole signoff run and the
+sweep), `make flow` (the search through the kit's OpenROAD flow), `make study`, `make
+study-resonant`, `make crossings` (each block's shortest bench at the crossings of the supply and
+process ranges, outside CI), `make layout` and `make layout-png`.
 
 ## Sign-off
 
 `signoff run` judges every configuration in signoff/: begzeta.toml (kind models: the whole core at
-the four locked corners, the chain on the extracted switch and bank), pa_switch.toml and
+the four locked corners: the chain on the extracted switch and bank, the model against it, the
+logic bench around the model and the search through the OpenROAD flow), pa_switch.toml and
 pa_bank.toml (kind analog: DRC, LVS and one row on the drawn block). Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 signoff/pending, the list of what is unmet or not built yet, which CI prints.
@@ -97,10 +104,12 @@ signoff/pending, the list of what is unmet or not built yet, which CI prints.
 | cells/ | the leaf cells, hand-written SPICE: driver, pa_switch, pa_bank, bankshift, comparator |
 | begzeta.spice | the top: the cells, the four bank-bit shifters, estimated wire loads |
 | layout/ | Magic Tcl scripts of pa_switch and pa_bank, their make rules, the PNG script |
-| benches/ | the chain bench (chain.sh and its decks), comparator, sampler, driver, powerup, bank, switch, load_q, switch_fom; the load network |
+| benches/ | the chain, model, band and logic benches (command benches and their decks), comparator, sampler, driver, powerup, bank, switch, load_q, switch_fom; the load network |
+| model/ | the Verilog-A model, its make rules and the sweep |
 | rtl/ | the search and its d_cosim wrapper |
-| measure/ | the chain bench's measurements, with tests in tests/ |
+| flow/ | the search through the kit's OpenROAD flow: configuration, constraints, report reader |
+| measure/ | the benches' measurements and the datasheet's curves, with tests in tests/ |
 | study/ | the class-E load study and the resonant-gate study |
 | signoff/ | the configurations, the copy of the locked limits, the pending list |
-| crossings/ | the configuration of the crossing corners |
-| doc/ | design notes, design review, design failures, attempts records, figures |
+| sweeps/, crossings/ | configurations run outside CI: the band sweep, the crossing corners |
+| doc/ | datasheet, design notes, design review, design failures, attempts records, figures |

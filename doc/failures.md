@@ -52,3 +52,10 @@ Each design failure met while building Begzeta, with its cause and its fix. Newe
 | 46 | vlo-low detector | Holding the pull-up's gate at vgd while `en` was low (a bankshift on `en` into the detector) cut the idle vgd current at vgd 1.8 V and vlo 1.08 V from 1.5 to 3.8 mA to 6 to 14 uA, but a burst then started with the gate reaching only 1.24 V 19 cycles after `en`, and at ss_cold and ss_hot not 0.7 V in 54 cycles (forced-code runs). | In idle the coupling capacitor charged to vgd - vlo; the ~25 pC had to leave through the 100 um low-level restore at ~0.6 pC a cycle, while the pull-up's gate sat ~0.5 V high. | Not kept: the idle hold was removed, and the idle leak stays with DR-13. |
 | 47 | bench | Scratch chain runs made from the live tree failed with "Too many parameters for subcircuit type driver". | The driver's ports and the top changed between signoff writing a run's netlist and ngspice reading the top it includes. | Long scratch runs use a copy of a commit (`git archive`), not the working tree. |
 | 48 | gate coupling | With the pull-up's gate coupled through 45 pF, the 64-cycle forced-code runs ended with Pout still rising (0.14 dB every four cycles at ss_hot, 0.014 dB at tt); over 150 cycles at ss_hot it rose from 3.0 to 4.1 dBm as the gate's low level drifted from +25 to -40 mV (forced-code runs, scratch benches). | The restore on the taper's third stage removes, each cycle, the charge that the switch gate's rising edge couples onto the pull-up's gate, and only its reverse conduction below 0 V balances that, so the capacitor's charge settles over ~50 cycles or more. A 400 um restore settled tt but not ss_hot and cost 0.05 dB at tt; 1000 um loaded the taper. | The coupling and its detector were taken out: the sweep must settle within its runs. |
+| 49 | model | The first model gave Pout 0.9 dB high and a turn-on voltage ~25 points of VDD low at tt against the forced-code runs. | It had no channel charge, and its gate was fitted to a run on a 25 ohm drain load (duty 48.1 % against 46.6 % on the class-E load, through the Miller charge). | The channel's drain share (C_gd on less C_gd off) is injected with the gate's slope, and the gate run drives the class-E load. |
+| 50 | model bench | Reading the channel's capacitance at pa_switch's gate port gave a negative value (4.2 pF on, 7.8 pF off). | The last stage's cascode conducts into the gate node while the gate is low. | The gate-to-drain capacitance is read at the drain. |
+| 51 | logic bench | Two d_cosim instances in one ngspice run stopped with "This VVP simulation has already run and can not be reused". | The Icarus shim serves one instance per process. | One ngspice run per grid point and case. |
+| 52 | logic bench | The bench's LO ring, a NAND and an inverter, latched and no code moved. | Two inversions make no oscillator. | A single gated NAND fed back on itself. |
+| 53 | logic bench | The bench's clean-up deleted signoff's own command.log in the run folder, and signoff stopped. | `rm ./*.log` in $SIGNOFF_DIR. | Only the bench's own files are removed. |
+| 54 | logic bench | The first bench took 335 CPU-s. | The model's one-period integration ran at every step of a 100 ps grid. | LO and clk are event-driven and the step is 5 ns, so the model is evaluated where the code moves: 22 CPU-s. |
+| 55 | logic grid | The grid aimed at an earlier model gave best codes at only 6 of 16 values once the model's channel charge was added, and a bisection on the bank's fixed part found no code 0 point. | The grid's fixed parts were typed in for that model; below the ZVS capacitance the model's turn-on voltage reads high at every code, so the best code is not monotonic in the fixed part from zero. | tests/cases/logic_grid.py regenerates the grid from the model: a coarse scan finds where the valley below 8 % starts, and the bisection runs above it. |
