@@ -22,9 +22,12 @@ for job in $jobs; do
 done
 
 # two ngspice runs at a time: the search run, the longest, starts first and the others follow in
-# the second slot; signoff runs the four corners at once, so the chain fills the 8 cores
+# the second slot; signoff runs the four corners at once, so the chain fills the 8 cores. The
+# other runs are niced, so that the search runs, which set CI's time, keep their cores while the
+# other benches start beside them.
 printf '%s\n' $jobs | xargs -P 2 -I{} sh -c \
-  'cd run_{} && { ngspice -b deck.sp > run.log 2>&1 || echo "ngspice exit status $?" >> run.log; }'
+  'cd run_{} && { if [ {} = search ]; then n=0; else n=5; fi
+    nice -n $n ngspice -b deck.sp > run.log 2>&1 || echo "ngspice exit status $?" >> run.log; }'
 
 failed=0
 for job in $jobs; do

@@ -31,9 +31,9 @@ for job in $jobs; do
   esac
 done
 
-# three ngspice runs at a time, the long transistor runs first
+# three ngspice runs at a time, the long transistor runs first, niced below the chain's runs
 printf '%s\n' $jobs | tac | xargs -P 3 -I{} sh -c \
-  'cd run_{} && { ngspice -b deck.sp > run.log 2>&1 || echo "ngspice exit status $?" >> run.log; }'
+  'cd run_{} && { nice -n 10 ngspice -b deck.sp > run.log 2>&1 || echo "ngspice exit status $?" >> run.log; }'
 
 failed=0
 for job in $jobs; do

@@ -142,7 +142,8 @@ At ss_cold, ss_hot and ff_cold no forced code brings the turn-on voltage below 8
 opens, so no skew is given for that corner.
 
 Run A: `bash .ci/run` on a clean clone of commit 13cf9eb, exit status 0, 3662 s of wall time on
-8 cores. The chain testbench runs 16 forced-code runs of 64 LO cycles and one search run of 770 LO
+8 cores. The clean-clone CI run of commit 6eee981, with the model bench added, gave the same chain
+figures. The chain testbench runs 16 forced-code runs of 64 LO cycles and one search run of 770 LO
 cycles at each corner, and takes its figures over the last 16 whole LO cycles of each run.
 
 The bank's capacitance at the drain, from the bank testbench on the extracted pa_bank
@@ -202,8 +203,10 @@ no efficiency at a forced code, so efficiency against code is shown from the mod
 
 ![gate and drain at the searched code](datasheet_waveforms.png)
 
-The curves are written by `python3 -m measure.datasheet` from a signoff run folder and the model's
-sweep, and name the run that made them.
+The curves are written by `python3 -m measure.datasheet` (`make datasheet`) from a signoff run
+folder and the model's sweep, and name the run that made them: the code curves and the waveforms
+come from the clean-clone CI run of commit 6eee981 (transistors, extracted switch and bank) and
+`make sweep` on that commit (model, block runs at 0, 27 and 85 C); the band curve from run B.
 
 ## Layout
 
@@ -232,14 +235,3 @@ attempts records give each attempt with its run and best figure.
 
 Run C: the model bench (`signoff sim` at each corner, extracted switch and bank) while it was
 built, the model against forced-code runs of 48 LO cycles at codes 4, 8 and 12.
-
-## Figures to be filled from the final run
-
-The following are not figures yet, and are filled from the final CI run:
-
-- the curves datasheet_code.png and datasheet_waveforms.png, which are generated from that run's
-  signoff folder and the model's sweep;
-- the model's figures, row model_pout and every model curve;
-- the band testbench's figures in that run, which replace run B (datasheet_band.png is from run B
-  until then);
-- every figure of run A, where the final run differs from it.

@@ -59,3 +59,5 @@ Each design failure met while building Begzeta, with its cause and its fix. Newe
 | 53 | logic bench | The bench's clean-up deleted signoff's own command.log in the run folder, and signoff stopped. | `rm ./*.log` in $SIGNOFF_DIR. | Only the bench's own files are removed. |
 | 54 | logic bench | The first bench took 335 CPU-s. | The model's one-period integration ran at every step of a 100 ps grid. | LO and clk are event-driven and the step is 5 ns, so the model is evaluated where the code moves: 22 CPU-s. |
 | 55 | logic grid | The grid aimed at an earlier model gave best codes at only 6 of 16 values once the model's channel charge was added, and a bisection on the bank's fixed part found no code 0 point. | The grid's fixed parts were typed in for that model; below the ZVS capacitance the model's turn-on voltage reads high at every code, so the best code is not monotonic in the fixed part from zero. | tests/cases/logic_grid.py regenerates the grid from the model: a coarse scan finds where the valley below 8 % starts, and the bisection runs above it. |
+| 56 | CI | The clean-clone CI run of the model's commit took 6957 s of wall and 43,798 CPU-s, and its chain search runs at ss took ~4,900 CPU-s each against ~3,200 at tt before. | For its first ~35 minutes ~20 ngspice runs shared 8 cores (the chain, the model bench's three runs a corner, the comparator's samples), so the search runs, which set the time, ran at about half speed. | The chain's forced-code runs (nice 5) and the model bench's runs (nice 10) yield to the search runs. |
+| 57 | planted fault | signoff could not judge the bank fault: model_von, the row that catches it at tt, fails without it at ss_cold and ss_hot. | The model misses the switch's slow turn-off at ss (attempts record for the model's Pout). | Listed on the pending list until the model holds at ss. |
