@@ -248,7 +248,8 @@ bit 3 built from 4 units (tests/cases/faults/bank_bit3.patch) takes the turn-on 
 tt from 4.25 to 5.56 points of VDD (scratch run of the bench on a patched copy, tt), past the
 model_von limit of 5, with the worst code at 4 rather than 8 or 12: a thin margin, since the
 slip also removes four off units' residual from code 0 (634 to 512 fF at tt), which the model
-and the transistors both see.
+and the transistors both see. In CI, signoff does not judge the catch, since model_von fails without
+the fault at ss_cold and ss_hot; the fault stands on the pending list until the model holds there.
 
 `make sweep` runs the bench's block runs alone (MODEL_BLOCKS_ONLY=1) at each corner at 0, 27 and
 85 C and the model over codes 0 to 15 and VDD 0.72 to 0.88 V, for the datasheet's curves.
