@@ -30,13 +30,17 @@ STARTS = ("held", "pulsed")
 SEARCH_COLUMNS = ("v(start_s)", "v(done)", "v(b3)", "v(b2)", "v(b1)", "v(b0)")
 
 
+def csv_rows(path):
+    """The rows of a bench input, its blank and comment lines skipped."""
+    with open(path, newline="") as stream:
+        return list(csv.DictReader(
+            line for line in stream if line.strip() and not line.startswith("#")))
+
+
 def read_grid(path=GRID):
     """Grid points: {name: {"vdd", "temp", "params", "source"}}, params a dict of floats."""
     points = {}
-    with open(path, newline="") as stream:
-        rows = [row for row in csv.DictReader(
-            line for line in stream if line.strip() and not line.startswith("#"))]
-    for row in rows:
+    for row in csv_rows(path):
         try:
             name = row["name"].strip()
             params = {}
@@ -58,10 +62,7 @@ def read_grid(path=GRID):
 def read_cases(points, path=CASES):
     """Cases besides the grid: {name: {"point", "start", "comparator"}}."""
     cases = {}
-    with open(path, newline="") as stream:
-        rows = list(csv.DictReader(
-            line for line in stream if line.strip() and not line.startswith("#")))
-    for row in rows:
+    for row in csv_rows(path):
         name, point = row.get("name", "").strip(), row.get("point", "").strip()
         start, comparator = row.get("start", "").strip(), row.get("comparator", "").strip()
         if (not re.fullmatch(r"\w+", name) or name in cases or point not in points
@@ -74,10 +75,7 @@ def read_cases(points, path=CASES):
 def read_misses(runs, path=MISSES):
     """Listed misses: {run: reason}. Each names a grid point or a case (case_NAME) of the bench."""
     misses = {}
-    with open(path, newline="") as stream:
-        rows = list(csv.DictReader(
-            line for line in stream if line.strip() and not line.startswith("#")))
-    for row in rows:
+    for row in csv_rows(path):
         run, reason = (row.get("run") or "").strip(), (row.get("reason") or "").strip()
         if run not in runs or run in misses or not reason:
             raise MeasureError(f"{path}: listed miss {row} does not read")
