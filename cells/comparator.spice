@@ -28,11 +28,16 @@ XMd1p d1 idle vlo vlo sg13_lv_pmos w=2u l=0.13u ng=1
 XMd2n idled d1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMd2p idled d1 vlo vlo sg13_lv_pmos w=2u l=0.13u ng=1
 
-* xon = NOR(idled, sg): high from the sample until idle rises ahead of the turn-off
-XMxp1 xp  idled vlo vlo sg13_lv_pmos w=4u l=0.13u ng=1
-XMxp2 xon sg    xp  vlo sg13_lv_pmos w=4u l=0.13u ng=1
+* xon = NOR(idled, sg, clk): high from the sample until idle rises ahead of the turn-off, and only
+* while clk is low. Each clk edge kicks hold2 by 0.4 to 0.7 V through the StrongARM's input pair;
+* with no transfer while clk is high, the kick of the rising edge is taken back at the falling
+* edge, and hold2 is refreshed from hold over the eight LO cycles before the next decision.
+XMxp0 xq  clk   vlo vlo sg13_lv_pmos w=6u l=0.13u ng=1
+XMxp1 xp  idled xq  vlo sg13_lv_pmos w=6u l=0.13u ng=1
+XMxp2 xon sg    xp  vlo sg13_lv_pmos w=6u l=0.13u ng=1
 XMxn1 xon idled vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMxn2 xon sg    vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMxn3 xon clk   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * clamps
 * thick-oxide NMOS, gate at vgd: ~90 ohm with the drain near 0 V; dc follows the drain's last volt
@@ -47,6 +52,13 @@ XMst  holdt sg dct vss sg13_lv_nmos w=6u l=0.13u ng=1
 * half-size dummies, gate xon
 XMd   hold  xon hold  vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMdt  holdt xon holdt vss sg13_lv_nmos w=3u l=0.13u ng=1
+
+* hold capacitors
+* 50 fF against ~10 fF of switch junctions: the samplers' and dummies' charge mismatch moves the
+* held value ~5x less, and hold2 takes ~3/4 of the difference in each transfer. The track time
+* constant through the clamp and sampler is ~10 ps at tt.
+XCh   hold  vss cap_cmim w=5.8u l=5.8u
+XCht  holdt vss cap_cmim w=5.8u l=5.8u
 
 * threshold: 2/25 of vdd from 25 matched rppd units (1 um x 8 um, ~2.1 kohm each)
 XRb1 thr  rb1  vss rppd w=1u l=8u b=0
@@ -80,9 +92,10 @@ XRt23 rt22 thr  vss rppd w=1u l=8u b=0
 XCf   thr  vss cap_cmim w=45u l=45u
 
 * transfer to the second hold nodes while xon is high
-* hold2 (~10 fF and the StrongARM's input gate) takes ~1/5 of the difference per LO cycle
-XMx   hold2  xon hold  vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMxt  hold2t xon holdt vss sg13_lv_nmos w=1u l=0.13u ng=1
+* 4 um: the two nodes meet within xon's ~90 ps, so the transfer's own threshold mismatch does not
+* set how far hold2 gets
+XMx   hold2  xon hold  vss sg13_lv_nmos w=4u l=0.13u ng=1
+XMxt  hold2t xon holdt vss sg13_lv_nmos w=4u l=0.13u ng=1
 XCh2  hold2  vss cap_cmim w=2.6u l=2.6u
 XCh2t hold2t vss cap_cmim w=2.6u l=2.6u
 
@@ -91,11 +104,15 @@ XMcp  ckb  clk  vlo  vlo  sg13_lv_pmos w=2u l=0.13u ng=1
 XMcn  ckb  clk  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 
 * tail
-XMtl  tail ckb  vlo  vlo  sg13_lv_pmos w=4u l=0.13u ng=1
+* 2 um x 0.25 um: less current than a minimum-length tail, so the input pair's overdrive is lower
+* and its gain ahead of the latch higher, and the latch PMOS's mismatch counts less (offset sigma
+* 6.2 mV against 8.1 mV with 4 um x 0.13 um). A 1 um x 1 um tail gave 4.3 mV but did not decide a
+* small input within clk's high half at ss; this one decides within 2.0 ns there.
+XMtl  tail ckb  vlo  vlo  sg13_lv_pmos w=2u l=0.25u ng=1
 
 * input pair
-* 8 um x 0.5 um each: their area sets the offset. The lower input takes more of the tail current,
-* so its side (oa for the drain) rises first.
+* 8 um x 0.5 um each. The lower input takes more of the tail current, so its side (oa for the
+* drain) rises first.
 XMi   pa   hold2  tail vlo sg13_lv_pmos w=8u l=0.5u ng=2
 XMit  pb   hold2t tail vlo sg13_lv_pmos w=8u l=0.5u ng=2
 

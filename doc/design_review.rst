@@ -194,10 +194,11 @@ a status of open means the row or budget is still missed and is on the pending l
      - The pairing is a crossing corner (ff_hot_leak) of the crossings configuration.
      - ``make crossings``: driver bench at ff_hot_leak.
    * - R3-8
-     - The offset ramp's step (~11 mV) is as large as the 10 mV sigma limit it checks.
-     - low
-     - Open: a finer ramp costs CPU per sample against the 20 CPU-s budget.
-     - Offset bench; its step printed beside the figure.
+     - The offset ramp's step (~11 mV) matched the 10 mV limit, and its kit-buffer window edges
+       beat the core's: 11.6 mV under the core's edges.
+     - high
+     - Transfer only while clk is low, 50 fF hold capacitors, 2 um x 0.25 um tail.
+     - Offset bench (core's window, bisection to 0.25 mV): 6.18 mV at tt.
    * - R4-1
      - The detector releases at one threshold of vlo, but the pull-up is off only while vgd - vlo
        is below its own threshold: at vgd 1.8 V the pull-up is on from release until the

@@ -171,21 +171,40 @@ NMOS gate-source drop (a 1 uA diode, with a 54 fF cap_cmim carrying the edge), s
 sg = NOR(u, idle): it opens as `idle` (the driver's `nd`, high while the switch is to be off) falls
 and closes as the lifted `ts` rises. sg drives two 6 um LV samplers, each behind a 30 um
 thick-oxide clamp with its gate at vgd: one on the drain, one on the threshold, 2/25 of vdd from 25
-matched rppd units, filtered by 3.9 kohm and 3 pF. Half-size dummies and LV transfer switches to
-second hold nodes follow; a PMOS-input StrongARM on vlo reads the two second hold nodes once per
-clk cycle and a NOR SR latch holds `cmp` (1 = the sampled drain was below the threshold). The
-specification's thick-oxide sampling switch is met by the thick-oxide clamp in the drain's path to
-the hold node; the device that closes the sample is LV behind it, since a thick-oxide sampler on a
-vlo-level window lagged the drain by ~50 mV and moved its hold node by 0.3 V (design failures).
+matched rppd units, filtered by 3.9 kohm and 3 pF. Each hold node carries half-size dummies and a
+50 fF cap_cmim, and an LV transfer switch shares it with a second hold node; a PMOS-input
+StrongARM on vlo reads the two second hold nodes once per clk cycle and a NOR SR latch holds `cmp`
+(1 = the sampled drain was below the threshold). The specification's thick-oxide sampling switch
+is met by the thick-oxide clamp in the drain's path to the hold node; the device that closes the
+sample is LV behind it, since a thick-oxide sampler on a vlo-level window lagged the drain by
+~50 mV and moved its hold node by 0.3 V (design failures).
+
+The transfer switches close only while clk is low (xon = NOR(idled, sg, clk)). Each clk edge kicks
+the second hold nodes by 0.4 to 0.7 V through the StrongARM's input pair. With no transfer while
+clk is high, the kick of the rising edge is taken back at the falling edge, and the eight
+transfers before the next decision bring each second hold node to within ~1 mV of its hold node
+(each takes ~3/4 of the difference). The hold capacitors keep the samplers' and dummies' charge
+mismatch small against the held value, and the StrongARM's tail (2 um x 0.25 um) keeps the input
+pair's overdrive low, so that the latch PMOS's mismatch counts less. The offset bench's last
+trials, 0.25 to 1 mV from the trip, are decided within 1.1 ns at tt and 2.0 ns at ss_cold and
+ss_hot, against clk's 3.3 ns high half (nominal sample, schematic).
 
 State (forced-code runs of the chain, extracted switch and bank): the window closes +18 to +22 ps
 after the gate's 0.7 V crossing at tt and ff_cold, against the +-5 ps budget, and at ss_cold it
-never opens; `cmp` read "above" at every forced code run, and no run had a turn-on voltage below
-5 % of VDD, so the "below" side was not exercised in the chain. The offset bench (the comparator
-alone, its drain input one ramp of +-32 mV up and down, six decisions each way) trips at every
-corner with an offset of -0.02 to -0.06 mV and 23 to 26 mV of hysteresis at the nominal sample;
-six mismatch samples at tt gave a sigma of 7.1 mV. The ramp reads a trip to ~11 mV (design
-review, R3-8). The planted fault (the StrongARM's inputs swapped) makes the offset bench fail.
+never opens. In scratch forced-code runs of this comparator (64 LO cycles, codes on the search's
+path) `cmp` read "below" at code 0 at tt (turn-on voltage 6.1 % of VDD), "below" and then "above"
+in the last two decisions at code 1, and "above" at codes 2, 4 and 8, and "above" at every code run at ss_cold, ss_hot (codes 0, 1, 2, 4, 8) and ff_cold (codes
+0, 2, 4, 8).
+
+The offset bench drives the comparator as the core does. The switch gate and `nd` are trapezoids
+through an RC, fitted to one period of the chain at tt, code 8 (extracted switch and bank: 54 mV
+rms on the gate, 23 mV on `nd`), and `ts` comes from that gate through a copy of the gate sense.
+At the other corners the levels follow vgd and vlo and the edges stay those of tt. The drain input
+is a level set by bisection over +-64 mV, eight trials of two decisions each, so a trip is read to
+0.25 mV; a comparator with no trip in that range voids the run. At the nominal sample the offset
+is +1.75 mV at tt, +0.25 mV at ss_cold, +0.75 mV at ss_hot and +1.25 mV at ff_cold; 30 fixed-seed
+samples at tt give a sigma of 6.18 mV (schematic, ~34 CPU-s a sample). The planted fault (the
+StrongARM's inputs swapped) makes every trial read the same way, and the run is voided.
 
 ## Search
 

@@ -61,3 +61,6 @@ Each design failure met while building Begzeta, with its cause and its fix. Newe
 | 55 | logic grid | The grid aimed at an earlier model gave best codes at only 6 of 16 values once the model's channel charge was added, and a bisection on the bank's fixed part found no code 0 point. | The grid's fixed parts were typed in for that model; below the ZVS capacitance the model's turn-on voltage reads high at every code, so the best code is not monotonic in the fixed part from zero. | tests/cases/logic_grid.py regenerates the grid from the model: a coarse scan finds where the valley below 8 % starts, and the bisection runs above it. |
 | 56 | CI | The clean-clone CI run of the model's commit took 6957 s of wall and 43,798 CPU-s, and its chain search runs at ss took ~4,900 CPU-s each against ~3,200 at tt before. | For its first ~35 minutes ~20 ngspice runs shared 8 cores (the chain, the model bench's three runs a corner, the comparator's samples), so the search runs, which set the time, ran at about half speed. | The chain's forced-code runs (nice 5) and the model bench's runs (nice 10) yield to the search runs. |
 | 57 | planted fault | signoff could not judge the bank fault: model_von, the row that catches it at tt, fails without it at ss_cold and ss_hot. | The model misses the switch's slow turn-off at ss (attempts record for the model's Pout). | Listed on the pending list until the model holds at ss. |
+| 58 | comparator | With `ts` and `idle` as the core makes them (one period of the chain at tt, code 8, replayed through a copy of the gate sense) the offset sigma was 11.7 mV over the offset run's 30 seeds, against 10.1 mV with kit-buffer edges; the old offset bench gave 9.36 mV, its ramp reading a trip only to 10.7 mV. | The StrongARM decided while the second hold nodes were still 65 to 200 mV from the hold nodes: each clk edge kicked them by 0.4 to 0.7 V through its input pair, and 1 um transfer switches on ~10 fF hold nodes, opened for ~90 ps a cycle by the core's slow window edges, restored only part of it, so the transfer switches', samplers' and dummies' mismatch set the offset; the latch PMOS's mismatch came next (runs with mismatch on one device group at a time, scratch benches). | Transfer only while clk is low, 50 fF hold capacitors, 4 um transfer switches, a 2 um x 0.25 um tail; the offset bench drives the core's fitted window edges and finds the trip by bisection to 0.25 mV: 6.18 mV. |
+| 59 | comparator | Tried on the replayed core drive and not kept: a 16 um xon pull-up (sg then peaked at 0.43 V and the window barely opened), 4 um x 0.5 um latch devices (8.8 mV), an 8 um x 0.5 um latch PMOS (22 mV, offset bench), a dummy input pair on ckb to cancel the kick (22.7 mV). | The strong pull-up left xon at ~0.3 V into the next window, where xon gates sg's pull-up; the larger latch devices slowed the regeneration and moved the offset to the latch NMOS; the dummy pair took back the rising edge's kick only, while the tail and the pair's drains collapsing at reset still kicked the second hold nodes down by ~0.5 V. | The changes of entry 58. |
+| 60 | comparator | A 1 um x 1 um StrongARM tail gave 4.3 mV of offset sigma, but an input within 1 mV of the trip was not decided within clk's 3.3 ns high half at ss_cold and ss_hot (offset bench, nominal sample). | The tail's few uA also feed the latch's regeneration. | 2 um x 0.25 um: 6.18 mV, decided within 2.0 ns at ss. |
