@@ -90,17 +90,18 @@ while k < 8
   let k = k + 1
 end
 
-* the trip lies within 0.25 mV of the last level; a comparator that read one way at every
-* trial has no trip inside the range, and the run is voided
+* the trip lies within 0.25 mV of the last level; a comparator that read one way at every trial
+* has no trip inside the range (or answers the wrong way round), and no offset is printed
 meas tran vdd_v find v(vdd) at=1n
 let threshold_mv = 80*vdd_v
-if seen_below*seen_above eq 0
-  echo "comparator bench: no trip within +-64 mV of the threshold"
-  let offset_mv = no_trip_in_range
-else
+let trip_found = seen_below*seen_above
+print threshold_mv trip_found
+if trip_found eq 1
   let trip_mv = 1000*level
   let offset_mv = trip_mv - threshold_mv
-  print threshold_mv trip_mv offset_mv
+  print trip_mv offset_mv
+else
+  echo "comparator bench: no trip within +-64 mV of the threshold"
 end
 .endc
 .end

@@ -36,21 +36,32 @@ def run_bisection(tmp_path, offset_mv, standin_edit=None):
 def test_known_offset(tmp_path, offset_mv):
     log, fig = run_bisection(tmp_path, offset_mv)
     assert "offset_mv" in fig, log[-2000:]
+    assert fig["trip_found"] == 1
     assert fig["threshold_mv"] == pytest.approx(64.0, abs=0.01)
     assert fig["offset_mv"] == pytest.approx(offset_mv, abs=0.26)
 
 
-# a trip outside +-64 mV, or a comparator that never changes its answer, must void the run
+# a trip outside +-64 mV, or a comparator that never changes its answer, prints no offset and
+# trip_found = 0
 @pytest.mark.parametrize("offset_mv", [80.0, -75.0])
 def test_trip_out_of_range(tmp_path, offset_mv):
     log, fig = run_bisection(tmp_path, offset_mv)
     assert "offset_mv" not in fig
+    assert fig.get("trip_found") == 0
     assert "no trip within +-64 mV" in log
-    assert re.search(r"error", log, re.I), "the run must end in an ngspice error"
 
 
 def test_stuck_output(tmp_path):
     log, fig = run_bisection(tmp_path, 0.0,
                              lambda deck: deck.replace("Bout out 0 v = v(held)", "Bout out 0 v = 0"))
     assert "offset_mv" not in fig
-    assert "no trip within +-64 mV" in log
+    assert fig.get("trip_found") == 0
+
+
+# a comparator answering the wrong way round walks the bisection to one end
+def test_inverted_output(tmp_path):
+    log, fig = run_bisection(tmp_path, 5.0,
+                             lambda deck: deck.replace("Bout out 0 v = v(held)",
+                                                       "Bout out 0 v = vlo - v(held)"))
+    assert "offset_mv" not in fig
+    assert fig.get("trip_found") == 0

@@ -30,52 +30,52 @@ corner's block parameters. The datasheet is doc/datasheet.md.
 
 ## Results
 
-Figures from one run of `bash .ci/run` on a clean clone of commit 6eee981 (2026-12-24, with
+Figures from one run of `bash .ci/run` on a clean clone of commit 1e1cea3 (2026-12-25, with
 ../shared beside it): the chain and model benches on the drawn, extracted pa_switch and pa_bank
 with the driver, bank shifters and comparator as schematics, the search acting through d_cosim.
-The chain's figures equal those of the earlier runs of 13cf9eb and 7d6633c, since no circuit has
-changed. "open" rows stand on signoff/pending with their reasons and analysis.
+No circuit has changed since that commit. "open" rows stand on signoff/pending with their reasons
+and analysis.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
 | Pout after the search | 8.10 dBm | 5.44 dBm | 3.18 dBm | 10.88 dBm | >= 8 dBm | function_tt met; pout open at ss |
-| overall efficiency | 6.4 % | 5.2 % | 3.2 % | 9.1 % | >= 22 % | efficiency, open (out of reach) |
-| drain efficiency | 38.1 % | 28.7 % | 22.9 % | 48.4 % | 45 % at tt (stretch) | drain_eff, printed |
-| DC power, all rails (vgd + vlo) | 100.2 mW (38.4 + 44.9) | 67.5 mW | 64.0 mW | 134.3 mW | <= 60 mW at tt | pdc, open |
+| overall efficiency | 6.4 % | 5.2 % | 3.3 % | 9.1 % | >= 22 % | efficiency, open (out of reach) |
+| drain efficiency | 38.0 % | 28.7 % | 22.9 % | 48.4 % | 45 % at tt (stretch) | drain_eff, printed |
+| DC power, all rails (vgd + vlo) | 100.2 mW (38.4 + 44.9) | 67.5 mW | 64.0 mW | 134.5 mW | <= 60 mW at tt | pdc, open |
 | peak drain voltage, every run | 2.42 V | 1.95 V | 1.70 V | 2.93 V | <= 3.6 V | vds_peak, met |
-| turn-on voltage after the search | 6.1 % | 12.1 % | 31.9 % | 8.3 % | <= 15 % | von_trim, open at ss_hot |
-| turn-on voltage at code 8 | 14.1 % | 40.0 % | 39.5 % | 14.8 % | printed | von_mid |
+| turn-on voltage after the search | 6.3 % | 12.1 % | 31.9 % | 8.5 % | <= 15 % | von_trim, open at ss_hot |
+| turn-on voltage at code 8 | 13.9 % | 40.0 % | 39.5 % | 14.7 % | printed | von_mid |
 | code_ref / searched code | 4 / 0 | none / 0 | none / 0 | none / 0 | within 1 LSB | code_error, open |
-| sampling skew | +21.4 ps | no close | -5.1 ps | +19.3 ps | +-5 ps (budget) | - |
+| sampling skew | +20.8 ps | no close | -7.1 ps | +19.2 ps | +-5 ps (budget) | - |
 | Cd with wiring / literal C1 | 604 / 209 fF: 2.89 | 612 / 140 fF: 4.37 | 615 / 83 fF: 7.38 | 594 / 328 fF: 1.81 | <= 0.5 | cd_share, open (out of reach) |
 | model against transistors, Pout, worst of codes 4, 8, 12 | 0.09 dB | 0.55 dB | 0.66 dB | 0.08 dB | <= 0.5 dB | model_pout, open at ss |
-| model against transistors, turn-on voltage | 4.2 | 5.8 | 12.3 | 4.5 points of VDD | <= 5 | model_von (project), open at ss |
-| comparator offset, sigma of 30 fixed-seed samples | 9.36 mV | - | - | - | <= 10 mV | offset, met |
+| model against transistors, turn-on voltage | 4.2 | 5.8 | 12.3 | 4.7 points of VDD | <= 5 | model_von (project), open at ss |
+| comparator offset, sigma of 30 fixed-seed samples | 6.18 mV | - | - | - | <= 10 mV | offset, met |
 | vdd current with vlo absent (power-up bench) | 67 to 173 mA over the corners | | | | <= 100 uA | powerup_ivdd, open |
 
-The logic bench around the model (16 grid points whose model best code is 0 to 15, and six
-cases) gave 0 failures with one listed miss (design notes, section Logic bench and flow), and the
-reset test 0 unknown outputs. The search through the kit's OpenROAD flow routed with 0
-violations, setup slack 1.80 ns and hold slack 0.133 ns at the slow and fast corners with 5 %
-derates. The band sweep (`make band`, outside CI) gave a Pout spread of 0.28 dB at tt. pa_switch
-and pa_bank pass DRC and LVS (signoff/pa_switch.toml: switch_ron 2.68 ohm at tt, 4.41 ohm at
-ss_hot; signoff/pa_bank.toml: Q of the switched bank 15.5 at ss_hot, extracted).
+The offset bench drives the comparator with the window edges that the core gives (the switch gate
+and nd fitted to the chain at tt, ts through a copy of the gate sense) and finds each sample's trip
+by bisection to 0.25 mV. The logic bench around the model (16 grid points whose model best code
+is 0 to 15, and six cases) gave 0 failures with one listed miss (design notes, section Logic bench
+and flow), and the reset test 0 unknown outputs. The search through the kit's OpenROAD flow routed
+with 0 violations, setup slack 1.80 ns and hold slack 0.133 ns at the slow and fast corners with
+5 % derates. The band sweep (`make band`, outside CI, run with the comparator before its present
+sizing) gave a Pout spread of 0.28 dB at tt. pa_switch and pa_bank pass DRC and LVS
+(signoff/pa_switch.toml: switch_ron 2.68 ohm at tt, 4.41 ohm at ss_hot; signoff/pa_bank.toml: Q of
+the switched bank 15.5 at ss_hot, extracted; run of 6eee981, since the run of 1e1cea3 stopped
+before them).
 
-The comparator reads "above" at every forced code at every corner (its window closes ~20 ps late
-at tt and ff_cold and does not open at ss_cold), so the search ends at code 0; at tt that code
-still gives 8.10 dBm, so function_tt is met on the extracted core. Why the open rows are out of
-reach is in the design notes and the attempts records. The datasheet (doc/datasheet.md) gives the
-curves.
+In the forced-code runs the comparator reads "below" only at code 0 at tt (and once of three
+decisions at code 1) and "above" at every other code and corner; its window closes ~20 ps late at
+tt and ff_cold and does not open at ss_cold. The search therefore ends at code 0, which at tt still
+gives 8.10 dBm, so function_tt is met on the extracted core. Why the open rows are out of reach is
+in the design notes and the attempts records. The datasheet (doc/datasheet.md) gives the curves.
 
-CI time: that run took 6957 s of wall and 43,798 CPU-s on 8 cores (begzeta.toml alone 6882 s,
-43,674 CPU-s), and stopped at begzeta.toml's faults check, since the bank fault could not be
-judged while model_von fails at ss without it; that fault now stands on signoff/pending, and
-pa_switch.toml and pa_bank.toml were not reached in that run. Its spec stage took 6313 s: the
-search run at ss_cold and ss_hot took ~4,900 CPU-s each (770 LO cycles), against ~3,200 at tt in
-the run of 13cf9eb, and ran at about half speed for the first ~35 minutes while the model bench
-and the comparator's samples shared the cores. The chain's forced-code runs and the model bench's
-runs have since been niced below the search runs; that change was not run through CI again. CI
-is far above the 12,000 CPU-s that a 2-core machine needs to finish inside two hours.
+CI time: the run of 1e1cea3 took 5336 s of wall and 35,316 CPU-s on 8 cores (begzeta.toml alone
+5265 s, 35,200 CPU-s). It stopped at begzeta.toml's faults check: the offset bench then voided the
+run of a comparator with its inputs swapped, which signoff does not count as a catch, so the bench
+now prints trip_found and the fault is aimed at the project row cmp_trip (design failures, entry
+61). CI is far above the 12,000 CPU-s that a 2-core machine needs to finish inside two hours.
 
 ![chain waveforms](doc/chain_tt.png)
 

@@ -113,7 +113,7 @@ gate is held low by the pull-down.
 ## Electrical characteristics
 
 Unless a row says otherwise, the figures come from the chain testbench in one CI run on a clean
-clone of commit 13cf9eb (run A below). In that run pa_switch and pa_bank were simulated as extracted
+clone of commit 1e1cea3 (run A below). In that run pa_switch and pa_bank were simulated as extracted
 layout, the driver, the bank-bit shifters and the comparator as schematics, and the search acted
 through ngspice's d_cosim. Every figure is at the searched code unless a row names a code. Min and
 max are over the four corners, with the corner in parentheses.
@@ -121,29 +121,31 @@ max are over the four corners, with the corner in parentheses.
 | parameter | min | typical (tt) | max | unit | limit | run |
 |---|---|---|---|---|---|---|
 | Pout into 50 ohm after the search | 3.18 (ss_hot) | 8.10 | 10.88 (ff_cold) | dBm | >= 8 | A |
-| overall efficiency, every rail | 3.2 (ss_hot) | 6.4 | 9.1 (ff_cold) | % | >= 22 | A |
-| drain efficiency | 22.9 (ss_hot) | 38.1 | 48.4 (ff_cold) | % | 45 at tt (stretch) | A |
-| DC power, every rail | 64.0 (ss_hot) | 100.2 | 134.3 (ff_cold) | mW | <= 60 at tt | A |
+| overall efficiency, every rail | 3.3 (ss_hot) | 6.4 | 9.1 (ff_cold) | % | >= 22 | A |
+| drain efficiency | 22.9 (ss_hot) | 38.0 | 48.4 (ff_cold) | % | 45 at tt (stretch) | A |
+| DC power, every rail | 64.0 (ss_hot) | 100.2 | 134.5 (ff_cold) | mW | <= 60 at tt | A |
 | DC power from vgd and vlo | | 38.4 + 44.9 | | mW | | A |
 | peak drain voltage, every code and the search | 1.70 (ss_hot) | 2.42 | 2.93 (ff_cold) | V | <= 3.6 | A |
-| turn-on voltage after the search | 6.1 (tt) | 6.1 | 31.9 (ss_hot) | % of VDD | <= 15 | A |
-| turn-on voltage at code 8 | 14.1 (tt) | 14.1 | 40.0 (ss_cold) | % of VDD | | A |
+| turn-on voltage after the search | 6.3 (tt) | 6.3 | 31.9 (ss_hot) | % of VDD | <= 15 | A |
+| turn-on voltage at code 8 | 13.9 (tt) | 13.9 | 40.0 (ss_cold) | % of VDD | | A |
 | searched code | 0 | 0 | 0 | | | A |
 | largest code below 8 % of VDD (code_ref) | | 4 | | | | A |
-| sampling skew, window closing minus turn-on | -5.1 (ss_hot) | +21.4 | +21.4 (tt) | ps | | A |
+| sampling skew, window closing minus turn-on | -7.1 (ss_hot) | +20.8 | +20.8 (tt) | ps | | A |
 | switch drain capacitance with wiring over C1 | 1.81 (ff_cold) | 2.89 | 7.38 (ss_hot) | | <= 0.5 | A |
-| comparator offset, sigma of 30 fixed-seed samples | | 9.36 | | mV | <= 10 | A, comparator testbench |
+| comparator offset, sigma of 30 fixed-seed samples | | 6.18 | | mV | <= 10 | A, comparator testbench |
 | vdd current with vlo absent | 67 | | 173 | mA | <= 0.1 | A, power-up testbench |
-| switch on-resistance (tt and ss_hot only) | | 2.68 | 4.41 (ss_hot) | ohm | | A, pa_switch configuration, extracted |
-| Q of the switched bank | 15.5 (ss_hot) | | | | | A, pa_bank configuration, extracted |
+| switch on-resistance (tt and ss_hot only) | | 2.68 | 4.41 (ss_hot) | ohm | | pa_switch configuration, extracted, CI run of 6eee981 |
+| Q of the switched bank | 15.5 (ss_hot) | | | | | pa_bank configuration, extracted, CI run of 6eee981 |
 
 At ss_cold, ss_hot and ff_cold no forced code brings the turn-on voltage below 8 % of VDD (lowest
 12.0, 31.0 and 8.05 %), so code_ref has no value there. At ss_cold the comparator's window never
 opens, so no skew is given for that corner.
 
-Run A: `bash .ci/run` on a clean clone of commit 13cf9eb, exit status 0, 3662 s of wall time on
-8 cores. The clean-clone CI run of commit 6eee981, with the model bench added, gave the same chain
-figures. The chain testbench runs 16 forced-code runs of 64 LO cycles and one search run of 770 LO
+Run A: `bash .ci/run` on a clean clone of commit 1e1cea3, 5336 s of wall time on 8 cores. It
+ended at begzeta.toml's faults check (design failures, entry 61), after every row above had run,
+and did not reach the pa_switch and pa_bank configurations. The comparator testbench drives the
+comparator with the window edges that the core gives, fitted to the chain at tt, and finds each
+sample's trip by bisection to 0.25 mV. The chain testbench runs 16 forced-code runs of 64 LO cycles and one search run of 770 LO
 cycles at each corner, and takes its figures over the last 16 whole LO cycles of each run.
 
 The bank's capacitance at the drain, from the bank testbench on the extracted pa_bank
@@ -161,7 +163,8 @@ The bank's capacitance at the drain, from the bank testbench on the extracted pa
 The band testbench runs the chain's search run at 2.40, 2.44 and 2.48 GHz at one corner, the three
 runs at once, and measures the searched code and Pout of each as the chain testbench does. Run B
 was `signoff sim` of the band testbench at tt (pa_switch and pa_bank extracted, the other cells
-schematics), on circuits unchanged from commit 13cf9eb.
+schematics), on circuits unchanged from commit 13cf9eb, so with the comparator before its second
+hold nodes were gated by clk; it has not been run with the present comparator.
 
 | LO frequency | searched code | Pout | overall efficiency | turn-on voltage | run |
 |---|---|---|---|---|---|
@@ -205,8 +208,9 @@ no efficiency at a forced code, so efficiency against code is shown from the mod
 
 The curves are written by `python3 -m measure.datasheet` (`make datasheet`) from a signoff run
 folder and the model's sweep, and name the run that made them: the code curves and the waveforms
-come from the clean-clone CI run of commit 6eee981 (transistors, extracted switch and bank) and
-`make sweep` on that commit (model, block runs at 0, 27 and 85 C); the band curve from run B.
+come from run A (transistors, extracted switch and bank) and `make sweep` on the same circuit
+(model, block runs at 0, 27 and 85 C); the band curve from run B, which used the comparator before
+its second hold nodes were gated by clk.
 
 ## Layout
 
@@ -226,7 +230,7 @@ attempts records give each attempt with its run and best figure.
 | pout | >= 8 dBm at every corner | 8.10 dBm at tt, 10.88 at ff_cold, 5.44 at ss_cold, 3.18 at ss_hot (run A) | The 1000 um switch is bounded by the DC power at tt, and the gate path's slow edges at ss (99/107 ps) leave no zero-voltage point at ss_hot. |
 | efficiency | >= 22 % at every corner | 9.1 % at ff_cold, 6.4 % at tt (run A); 25.4 % at 5.10 dBm with a resonant gate (study, ideal sources) | A hard-switched gate path costs 2.5 to 5 times Cg*vgd^2*f of the switch, about 83 mW at tt, where 22 % needs about one such unit. Out of reach after three recorded attempts. |
 | von_trim | <= 15 % of VDD at every corner | 31.9 % at ss_hot (run A) | No forced code switches below 8 % of VDD at ss_hot (lowest 31.0 %), and the comparator reads "above" at every code. |
-| code_error | <= 1 LSB | 4 LSB at tt (code_ref 4, searched 0; run A) | The comparator's window closes 18 to 22 ps late at tt and ff_cold and never opens at ss_cold, so the search ends at code 0. A track-and-hold closed by the gate brought the skew to +1.6 to +5.4 ps but broke the offset row. |
+| code_error | <= 1 LSB | 4 LSB at tt (code_ref 4, searched 0; run A) | The comparator's window closes 19 to 21 ps late at tt and ff_cold and never opens at ss_cold, so the comparator reads "above" at every code but code 0 at tt and the search ends at code 0. A track-and-hold closed by the gate brought the skew to +1.6 to +5.4 ps but broke the offset row. |
 | pdc | <= 60 mW at tt | 100.2 mW (run A) | 83.3 mW goes into the gate path, the only one found that switches at every corner. Two redesigns found a floor of about 2.5 times Cg*vgd^2*f (43 mW) beside 17 mW of drain power. |
 | cd_share | <= 0.5 | 1.81 at ff_cold, 2.89 at tt (run A) | (Ron/R)(Cd/C1) is fixed by w*Ron*Cd of the thick-oxide switch; 300 to 400 um switches reach 1.4 to 1.5 at 4 to 5 dBm. Out of reach after three recorded attempts. |
 | powerup_ivdd | <= 100 uA | 67 to 173 mA (run A) | With vlo absent the pull-up is on. A header in the pull-up's supply met the row but cost about 4 dB of Pout at ss; a capacitor-coupled pull-up gate held by a vgd-powered detector met it but the gate's level settled over more than 100 LO cycles. The supply order above avoids the state. |

@@ -201,10 +201,12 @@ through an RC, fitted to one period of the chain at tt, code 8 (extracted switch
 rms on the gate, 23 mV on `nd`), and `ts` comes from that gate through a copy of the gate sense.
 At the other corners the levels follow vgd and vlo and the edges stay those of tt. The drain input
 is a level set by bisection over +-64 mV, eight trials of two decisions each, so a trip is read to
-0.25 mV; a comparator with no trip in that range voids the run. At the nominal sample the offset
+0.25 mV. A comparator that reads one way at every trial (no trip within the range, or answering
+the wrong way round) prints trip_found = 0 and no offset, and the project row cmp_trip asks for a
+trip at each corner's nominal sample. At the nominal sample the offset
 is +1.75 mV at tt, +0.25 mV at ss_cold, +0.75 mV at ss_hot and +1.25 mV at ff_cold; 30 fixed-seed
 samples at tt give a sigma of 6.18 mV (schematic, ~34 CPU-s a sample). The planted fault (the
-StrongARM's inputs swapped) makes every trial read the same way, and the run is voided.
+StrongARM's inputs swapped) makes every trial read the same way and fails cmp_trip.
 
 ## Search
 

@@ -64,3 +64,4 @@ Each design failure met while building Begzeta, with its cause and its fix. Newe
 | 58 | comparator | With `ts` and `idle` as the core makes them (one period of the chain at tt, code 8, replayed through a copy of the gate sense) the offset sigma was 11.7 mV over the offset run's 30 seeds, against 10.1 mV with kit-buffer edges; the old offset bench gave 9.36 mV, its ramp reading a trip only to 10.7 mV. | The StrongARM decided while the second hold nodes were still 65 to 200 mV from the hold nodes: each clk edge kicked them by 0.4 to 0.7 V through its input pair, and 1 um transfer switches on ~10 fF hold nodes, opened for ~90 ps a cycle by the core's slow window edges, restored only part of it, so the transfer switches', samplers' and dummies' mismatch set the offset; the latch PMOS's mismatch came next (runs with mismatch on one device group at a time, scratch benches). | Transfer only while clk is low, 50 fF hold capacitors, 4 um transfer switches, a 2 um x 0.25 um tail; the offset bench drives the core's fitted window edges and finds the trip by bisection to 0.25 mV: 6.18 mV. |
 | 59 | comparator | Tried on the replayed core drive and not kept: a 16 um xon pull-up (sg then peaked at 0.43 V and the window barely opened), 4 um x 0.5 um latch devices (8.8 mV), an 8 um x 0.5 um latch PMOS (22 mV, offset bench), a dummy input pair on ckb to cancel the kick (22.7 mV). | The strong pull-up left xon at ~0.3 V into the next window, where xon gates sg's pull-up; the larger latch devices slowed the regeneration and moved the offset to the latch NMOS; the dummy pair took back the rising edge's kick only, while the tail and the pair's drains collapsing at reset still kicked the second hold nodes down by ~0.5 V. | The changes of entry 58. |
 | 60 | comparator | A 1 um x 1 um StrongARM tail gave 4.3 mV of offset sigma, but an input within 1 mV of the trip was not decided within clk's 3.3 ns high half at ss_cold and ss_hot (offset bench, nominal sample). | The tail's few uA also feed the latch's regeneration. | 2 um x 0.25 um: 6.18 mV, decided within 2.0 ns at ss. |
+| 61 | planted fault | With the bisection voiding its run when it found no trip, signoff's faults check did not count the swapped input pair as caught: the offset row went from a value to no value, not from pass to fail (clean-clone CI run of 1e1cea3). | An inverted comparator still has the same spread of trip points, so no honest offset figure fails the sigma row; the fault is one of polarity. | The bench prints trip_found (0 when every trial read one way, with no offset), the project row cmp_trip asks for 1 at each corner's nominal sample, and the fault is aimed at it. |
