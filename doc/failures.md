@@ -65,3 +65,4 @@ Each design failure met while building Begzeta, with its cause and its fix. Newe
 | 59 | comparator | Tried on the replayed core drive and not kept: a 16 um xon pull-up (sg then peaked at 0.43 V and the window barely opened), 4 um x 0.5 um latch devices (8.8 mV), an 8 um x 0.5 um latch PMOS (22 mV, offset bench), a dummy input pair on ckb to cancel the kick (22.7 mV). | The strong pull-up left xon at ~0.3 V into the next window, where xon gates sg's pull-up; the larger latch devices slowed the regeneration and moved the offset to the latch NMOS; the dummy pair took back the rising edge's kick only, while the tail and the pair's drains collapsing at reset still kicked the second hold nodes down by ~0.5 V. | The changes of entry 58. |
 | 60 | comparator | A 1 um x 1 um StrongARM tail gave 4.3 mV of offset sigma, but an input within 1 mV of the trip was not decided within clk's 3.3 ns high half at ss_cold and ss_hot (offset bench, nominal sample). | The tail's few uA also feed the latch's regeneration. | 2 um x 0.25 um: 6.18 mV, decided within 2.0 ns at ss. |
 | 61 | planted fault | With the bisection voiding its run when it found no trip, signoff's faults check did not count the swapped input pair as caught: the offset row went from a value to no value, not from pass to fail (clean-clone CI run of 1e1cea3). | An inverted comparator still has the same spread of trip points, so no honest offset figure fails the sigma row; the fault is one of polarity. | The bench prints trip_found (0 when every trial read one way, with no offset), the project row cmp_trip asks for 1 at each corner's nominal sample, and the fault is aimed at it. |
+| 62 | CI | In a clean-clone CI run of 4cfbb53 the model bench did not finish inside its 30 minutes at any corner, so model_pout and model_von gave no value (their block runs were still running; ~25 minutes in the run of 1e1cea3). | Its runs are niced below the chain's search and forced-code runs and share 8 cores with them; the chain took 96 minutes of wall there against 77 before. | The model bench's time-out is 60 minutes. |
