@@ -30,7 +30,7 @@ corner's block parameters. The datasheet is doc/datasheet.md.
 
 ## Results
 
-Figures from one run of `bash .ci/run` on a clean clone of commit 1e1cea3 (2026-12-25, with
+Figures from one run of `bash .ci/run` on a clean clone of commit 6e3c693 (2026-12-25, with
 ../shared beside it): the chain and model benches on the drawn, extracted pa_switch and pa_bank
 with the driver, bank shifters and comparator as schematics, the search acting through d_cosim.
 No circuit has changed since that commit. "open" rows stand on signoff/pending with their reasons
@@ -62,8 +62,7 @@ with 0 violations, setup slack 1.80 ns and hold slack 0.133 ns at the slow and f
 5 % derates. The band sweep (`make band`, outside CI, run with the comparator before its present
 sizing) gave a Pout spread of 0.28 dB at tt. pa_switch and pa_bank pass DRC and LVS
 (signoff/pa_switch.toml: switch_ron 2.68 ohm at tt, 4.41 ohm at ss_hot; signoff/pa_bank.toml: Q of
-the switched bank 15.5 at ss_hot, extracted; run of 6eee981, since the run of 1e1cea3 stopped
-before them).
+the switched bank 15.5 at ss_hot, extracted).
 
 In the forced-code runs the comparator reads "below" only at code 0 at tt (and once of three
 decisions at code 1) and "above" at every other code and corner; its window closes ~20 ps late at
@@ -71,11 +70,9 @@ tt and ff_cold and does not open at ss_cold. The search therefore ends at code 0
 gives 8.10 dBm, so function_tt is met on the extracted core. Why the open rows are out of reach is
 in the design notes and the attempts records. The datasheet (doc/datasheet.md) gives the curves.
 
-CI time: the run of 1e1cea3 took 5336 s of wall and 35,316 CPU-s on 8 cores (begzeta.toml alone
-5265 s, 35,200 CPU-s). It stopped at begzeta.toml's faults check: the offset bench then voided the
-run of a comparator with its inputs swapped, which signoff does not count as a catch, so the bench
-now prints trip_found and the fault is aimed at the project row cmp_trip (design failures, entry
-61). CI is far above the 12,000 CPU-s that a 2-core machine needs to finish inside two hours.
+CI time: the run of 6e3c693 took 6778 s of wall and 44,019 CPU-s on 8 cores (begzeta.toml alone
+6671 s, 43,800 CPU-s), close to CI's two hours and far above the 12,000 CPU-s that a 2-core
+machine needs to finish inside them.
 
 ![chain waveforms](doc/chain_tt.png)
 

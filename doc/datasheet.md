@@ -113,7 +113,7 @@ gate is held low by the pull-down.
 ## Electrical characteristics
 
 Unless a row says otherwise, the figures come from the chain testbench in one CI run on a clean
-clone of commit 1e1cea3 (run A below). In that run pa_switch and pa_bank were simulated as extracted
+clone of commit 6e3c693 (run A below). In that run pa_switch and pa_bank were simulated as extracted
 layout, the driver, the bank-bit shifters and the comparator as schematics, and the search acted
 through ngspice's d_cosim. Every figure is at the searched code unless a row names a code. Min and
 max are over the four corners, with the corner in parentheses.
@@ -134,19 +134,18 @@ max are over the four corners, with the corner in parentheses.
 | switch drain capacitance with wiring over C1 | 1.81 (ff_cold) | 2.89 | 7.38 (ss_hot) | | <= 0.5 | A |
 | comparator offset, sigma of 30 fixed-seed samples | | 6.18 | | mV | <= 10 | A, comparator testbench |
 | vdd current with vlo absent | 67 | | 173 | mA | <= 0.1 | A, power-up testbench |
-| switch on-resistance (tt and ss_hot only) | | 2.68 | 4.41 (ss_hot) | ohm | | pa_switch configuration, extracted, CI run of 6eee981 |
-| Q of the switched bank | 15.5 (ss_hot) | | | | | pa_bank configuration, extracted, CI run of 6eee981 |
+| switch on-resistance (tt and ss_hot only) | | 2.68 | 4.41 (ss_hot) | ohm | | pa_switch configuration, extracted, run A |
+| Q of the switched bank | 15.5 (ss_hot) | | | | | pa_bank configuration, extracted, run A |
 
 At ss_cold, ss_hot and ff_cold no forced code brings the turn-on voltage below 8 % of VDD (lowest
 12.0, 31.0 and 8.05 %), so code_ref has no value there. At ss_cold the comparator's window never
 opens, so no skew is given for that corner.
 
-Run A: `bash .ci/run` on a clean clone of commit 1e1cea3, 5336 s of wall time on 8 cores. It
-ended at begzeta.toml's faults check (design failures, entry 61), after every row above had run,
-and did not reach the pa_switch and pa_bank configurations. The comparator testbench drives the
-comparator with the window edges that the core gives, fitted to the chain at tt, and finds each
-sample's trip by bisection to 0.25 mV. The chain testbench runs 16 forced-code runs of 64 LO cycles and one search run of 770 LO
-cycles at each corner, and takes its figures over the last 16 whole LO cycles of each run.
+Run A: `bash .ci/run` on a clean clone of commit 6e3c693, 6778 s of wall time on 8 cores. The
+comparator testbench drives the comparator with the window edges that the core gives, fitted to the
+chain at tt, and finds each sample's trip by bisection to 0.25 mV. The chain testbench runs 16
+forced-code runs of 64 LO cycles and one search run of 770 LO cycles at each corner, and takes its
+figures over the last 16 whole LO cycles of each run.
 
 The bank's capacitance at the drain, from the bank testbench on the extracted pa_bank
 (`signoff run signoff/pa_bank.toml`):
