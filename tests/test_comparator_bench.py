@@ -56,6 +56,7 @@ def test_stuck_output(tmp_path):
                              lambda deck: deck.replace("Bout out 0 v = v(held)", "Bout out 0 v = 0"))
     assert "offset_mv" not in fig
     assert fig.get("trip_found") == 0
+    assert "no trip within +-64 mV" in log
 
 
 # a comparator answering the wrong way round walks the bisection to one end
