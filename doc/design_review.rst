@@ -8,7 +8,8 @@ DR-19 from the review after the first cut ran at every corner, R3-1 onward from 
 the re-sized core, R4-1 onward from the review of the vlo-low detector's plan (a header in
 the pull-up's supply, built in part and not kept), and R5-1 and R6-1 onward from the two reviews
 of the pull-up's gate coupled through a capacitor with a detector that holds it (built, then taken
-out because the coupled gate settled too slowly in a burst). "Chain" is the chain bench (`signoff run signoff/begzeta.toml`, every corner);
+out because the coupled gate settled too slowly in a burst). D-1 is a finding on the
+stage outside the corner table's pairings. "Chain" is the chain bench (`signoff run signoff/begzeta.toml`, every corner);
 a status of open means the row or budget is still missed and is on the pending list.
 
 .. list-table::
@@ -305,3 +306,9 @@ a status of open means the row or budget is still missed and is on the pending l
      - The same slow settling showed in every burst (the coupled gate's drift), which took the
        coupling out of the design.
      - Forced-code runs at tt and ss_hot over 64 to 150 LO cycles (scratch benches).
+   * - D-1
+     - At tt: vlo high against vgd, or vdd 0.72 V, fails pout; vlo low against vgd fails
+       von_trim; a burst end rings the drain near 3.6 V.
+     - medium
+     - Documented; the rows stay pending.
+     - Driver bench crossings; chain not run.

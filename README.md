@@ -38,12 +38,12 @@ and analysis.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| Pout after the search | 8.10 dBm | 5.44 dBm | 3.18 dBm | 10.88 dBm | >= 8 dBm | function_tt met; pout open at ss |
+| Pout after the search | 8.10 dBm | 5.44 dBm | 3.18 dBm | 10.88 dBm | >= 8 dBm | function_tt met; pout open at ss, at vdd 0.72 V and where vgd is not paired with vlo (below) |
 | overall efficiency | 6.4 % | 5.2 % | 3.3 % | 9.1 % | >= 22 % | efficiency, open (out of reach) |
 | drain efficiency | 38.0 % | 28.7 % | 22.9 % | 48.4 % | 45 % at tt (stretch) | drain_eff, printed |
 | DC power, all rails (vgd + vlo) | 100.2 mW (38.4 + 44.9) | 67.5 mW | 64.0 mW | 134.5 mW | <= 60 mW at tt | pdc, open |
-| peak drain voltage, every run | 2.42 V | 1.95 V | 1.70 V | 2.93 V | <= 3.6 V | vds_peak, met |
-| turn-on voltage after the search | 6.3 % | 12.1 % | 31.9 % | 8.5 % | <= 15 % | von_trim, open at ss_hot |
+| peak drain voltage during a burst, every run | 2.42 V | 1.95 V | 1.70 V | 2.93 V | <= 3.6 V | vds_peak, met in a burst; a burst end rings higher (below) |
+| turn-on voltage after the search | 6.3 % | 12.1 % | 31.9 % | 8.5 % | <= 15 % | von_trim, open at ss_hot and with vlo low against vgd (below) |
 | turn-on voltage at code 8 | 13.9 % | 40.0 % | 39.5 % | 14.7 % | printed | von_mid |
 | code_ref / searched code | 4 / 0 | none / 0 | none / 0 | none / 0 | within 1 LSB | code_error, open |
 | sampling skew | +20.8 ps | no close | -7.1 ps | +19.2 ps | +-5 ps (budget) | - |
@@ -69,6 +69,15 @@ decisions at code 1) and "above" at every other code and corner; its window clos
 tt and ff_cold and does not open at ss_cold. The search therefore ends at code 0, which at tt still
 gives 8.10 dBm, so function_tt is met on the extracted core. Why the open rows are out of reach is
 in the design notes and the attempts records. The datasheet (doc/datasheet.md) gives the curves.
+
+The corners move vlo and vgd together, and the figures hold only for those pairings: the gate
+path's pull-up is driven from vlo while its source is at vgd (the level shifter is not built). With
+vlo high against vgd the gate's duty collapses and Pout falls below 8 dBm, and with vlo low against
+vgd the switch turns on hard and von_trim fails, at typical process too; the chain bench has not
+been run at these pairings. Pout also fails at vdd 0.72 V at typical process, since it goes with
+VDD squared and tt is 0.10 dB above the limit at 0.80 V. The peak drain voltage is that of a
+running burst: a burst end (en is asynchronous to lo) that cuts a gate pulse short rings the drain
+higher, close to the 3.6 V limit at ff_cold, and no bench runs a burst end.
 
 CI time: the run of 6e3c693 took 6778 s of wall and 44,019 CPU-s on 8 cores (begzeta.toml alone
 6671 s, 43,800 CPU-s), close to CI's two hours and far above the 12,000 CPU-s that a 2-core

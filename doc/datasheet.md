@@ -83,6 +83,17 @@ The characteristics are given at four corners:
 | ss_hot | slow | 0.72 V | 1.08 V | 1.50 V | 85 C | worst case |
 | ff_cold | fast | 0.88 V | 1.32 V | 1.80 V | 0 C | best case |
 
+The corners move vlo and vgd together, and the characteristics hold only for those pairings. The
+pull-up of the gate path is driven from vlo while its source is at vgd (the cross-coupled level
+shifter is not built), so the gate's edges and duty follow vgd against vlo. With vlo high against
+vgd (vlo 1.32 V, vgd 1.50 V) the gate's duty collapses (30.3 % at fs 85 C in the driver bench;
+design notes, section Crossings) and Pout falls below 8 dBm, at typical process too. With vlo low
+against vgd (vlo 1.08 V, vgd 1.80 V) the gate stays high for most of the period and the switch
+turns on with the drain well above the turn-on voltage limit (hard switching), so von_trim fails,
+at typical process too. The chain testbench has not been run at these pairings. Pout also fails at
+vdd 0.72 V at typical process: it goes with VDD squared, and at tt it is 0.10 dB above the limit
+at 0.80 V (run A), where 0.72 V takes about 0.9 dB away (20 log(0.80/0.72)).
+
 ## Trim sequence
 
 A burst is started by asserting en, which lets lo reach the gate. The search is started by a
@@ -125,7 +136,7 @@ max are over the four corners, with the corner in parentheses.
 | drain efficiency | 22.9 (ss_hot) | 38.0 | 48.4 (ff_cold) | % | 45 at tt (stretch) | A |
 | DC power, every rail | 64.0 (ss_hot) | 100.2 | 134.5 (ff_cold) | mW | <= 60 at tt | A |
 | DC power from vgd and vlo | | 38.4 + 44.9 | | mW | | A |
-| peak drain voltage, every code and the search | 1.70 (ss_hot) | 2.42 | 2.93 (ff_cold) | V | <= 3.6 | A |
+| peak drain voltage during a burst, every code and the search | 1.70 (ss_hot) | 2.42 | 2.93 (ff_cold) | V | <= 3.6 | A |
 | turn-on voltage after the search | 6.3 (tt) | 6.3 | 31.9 (ss_hot) | % of VDD | <= 15 | A |
 | turn-on voltage at code 8 | 13.9 (tt) | 13.9 | 40.0 (ss_cold) | % of VDD | | A |
 | searched code | 0 | 0 | 0 | | | A |
@@ -140,6 +151,11 @@ max are over the four corners, with the corner in parentheses.
 At ss_cold, ss_hot and ff_cold no forced code brings the turn-on voltage below 8 % of VDD (lowest
 12.0, 31.0 and 8.05 %), so code_ref has no value there. At ss_cold the comparator's window never
 opens, so no skew is given for that corner.
+
+The peak drain voltage is that of a running burst: en stays high to the end of every run. en is
+asynchronous to lo, and a burst end that cuts a gate pulse short, while the choke carries its
+current, rings the drain above its peak in the burst, close to the 3.6 V limit at ff_cold. No
+testbench runs a burst end.
 
 Run A: `bash .ci/run` on a clean clone of commit 6e3c693, 6778 s of wall time on 8 cores. The
 comparator testbench drives the comparator with the window edges that the core gives, fitted to the
@@ -226,9 +242,9 @@ attempts records give each attempt with its run and best figure.
 
 | row | limit | best figure | analysis |
 |---|---|---|---|
-| pout | >= 8 dBm at every corner | 8.10 dBm at tt, 10.88 at ff_cold, 5.44 at ss_cold, 3.18 at ss_hot (run A) | The 1000 um switch is bounded by the DC power at tt, and the gate path's slow edges at ss (99/107 ps) leave no zero-voltage point at ss_hot. |
+| pout | >= 8 dBm at every corner | 8.10 dBm at tt, 10.88 at ff_cold, 5.44 at ss_cold, 3.18 at ss_hot (run A) | The 1000 um switch is bounded by the DC power at tt, and the gate path's slow edges at ss (99/107 ps) leave no zero-voltage point at ss_hot. Also missed at typical process at vdd 0.72 V, and with vlo high against vgd, where the gate's duty collapses (operating conditions). |
 | efficiency | >= 22 % at every corner | 9.1 % at ff_cold, 6.4 % at tt (run A); 25.4 % at 5.10 dBm with a resonant gate (study, ideal sources) | A hard-switched gate path costs 2.5 to 5 times Cg*vgd^2*f of the switch, about 83 mW at tt, where 22 % needs about one such unit. Out of reach after three recorded attempts. |
-| von_trim | <= 15 % of VDD at every corner | 31.9 % at ss_hot (run A) | No forced code switches below 8 % of VDD at ss_hot (lowest 31.0 %), and the comparator reads "above" at every code. |
+| von_trim | <= 15 % of VDD at every corner | 31.9 % at ss_hot (run A) | No forced code switches below 8 % of VDD at ss_hot (lowest 31.0 %), and the comparator reads "above" at every code. Also missed at typical process with vlo low against vgd, where the switch turns on hard (operating conditions). |
 | code_error | <= 1 LSB | 4 LSB at tt (code_ref 4, searched 0; run A) | The comparator's window closes 19 to 21 ps late at tt and ff_cold and never opens at ss_cold, so the comparator reads "above" at every code but code 0 at tt and the search ends at code 0. A track-and-hold closed by the gate brought the skew to +1.6 to +5.4 ps but broke the offset row. |
 | pdc | <= 60 mW at tt | 100.2 mW (run A) | 83.3 mW goes into the gate path, the only one found that switches at every corner. Two redesigns found a floor of about 2.5 times Cg*vgd^2*f (43 mW) beside 17 mW of drain power. |
 | cd_share | <= 0.5 | 1.81 at ff_cold, 2.89 at tt (run A) | (Ron/R)(Cd/C1) is fixed by w*Ron*Cd of the thick-oxide switch; 300 to 400 um switches reach 1.4 to 1.5 at 4 to 5 dBm. Out of reach after three recorded attempts. |

@@ -227,7 +227,8 @@ voltage is the drain at the gate rising through 0.7 V; Pout the 2.44 GHz Fourier
 50 ohm; DC power the mean V*I of each rail; skew the sampler's gate falling through vlo/2 minus the
 turn-on instant. code_ref is the largest forced code whose turn-on voltage is below 8 % of VDD
 (no such code fails the measure); cd_share is Cd over Pout/(pi w VDD^2) of the search window;
-vds_peak the drain's peak over every run, each forced run starting from idle.
+vds_peak the drain's peak over every run, each forced run starting from idle; en stays high to
+the end of each run, so no run ends a burst.
 
 The search run sets the bench's time. At tt it took 3198 CPU-s (770 LO cycles, 4.15 s a cycle)
 against 144 s for a forced run of 64 cycles (2.26 s a cycle), with 149 time points a cycle against

@@ -72,3 +72,9 @@ puts 8 dBm at ss_hot at 1400 um or more with a fall of ~30 ps (20-80 %), while p
 width near 1000 um for any hard-switched gate path measured or estimated here (attempts record for
 pdc). The row is out of reach with this architecture; the resonant gate (attempts record for
 efficiency) or the specification's later cascoded switch are the ways past it.
+
+The row is missed at typical process too, outside the corner table's pairings. At vdd 0.72 V it
+loses about 0.9 dB against the 0.10 dB by which tt meets it at 0.80 V, since Pout goes with VDD
+squared. With vlo high against vgd the gate's duty collapses, because the pull-up is driven from
+vlo while its source is at vgd (attempts record for lvlshift). The chain bench has not been run at
+either.
