@@ -86,13 +86,13 @@ The characteristics are given at four corners:
 The corners move vlo and vgd together, and the characteristics hold only for those pairings. The
 pull-up of the gate path is driven from vlo while its source is at vgd (the cross-coupled level
 shifter is not built), so the gate's edges and duty follow vgd against vlo. With vlo high against
-vgd (vlo 1.32 V, vgd 1.50 V) the gate's duty collapses (30.3 % at fs 85 C in the driver bench;
-design notes, section Crossings) and Pout falls below 8 dBm, at typical process too. With vlo low
-against vgd (vlo 1.08 V, vgd 1.80 V) the gate stays high for most of the period and the switch
-turns on with the drain well above the turn-on voltage limit (hard switching), so von_trim fails,
-at typical process too. The chain testbench has not been run at these pairings. Pout also fails at
-vdd 0.72 V at typical process: it goes with VDD squared, and at tt it is 0.10 dB above the limit
-at 0.80 V (run A), where 0.72 V takes about 0.9 dB away (20 log(0.80/0.72)).
+vgd (vlo 1.32 V, vgd 1.50 V) the gate's duty collapses (30.3 % at fs 85 C in the driver bench,
+schematic; design notes, section Crossings) and Pout falls below 8 dBm, at typical process too. With
+vlo low against vgd (vlo 1.08 V, vgd 1.80 V) the gate stays high for most of the period and the
+switch turns on with the drain well above the turn-on voltage limit (hard switching), so von_trim
+fails, at typical process too. The chain testbench has not been run at these pairings. Pout also
+fails at vdd 0.72 V at typical process: it goes with VDD squared, and at tt it is 0.10 dB above the
+limit at 0.80 V (run A), where 0.72 V takes about 0.9 dB away (20 log(0.80/0.72)).
 
 ## Trim sequence
 
