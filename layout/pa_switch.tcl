@@ -23,8 +23,8 @@ set spine_nets {gate vss vgd vlo gp nd xn ts}
 # straps (um)
 set gate_rail    3.0
 set drain_bus    6.0
-set drain_straps 5
-set strap_gap    2.4
+set drain_straps 3
+set strap_gap    5.0
 set spine_width  1.0
 set gate_spine   3.0
 set spine_pitch  2.0
@@ -204,7 +204,8 @@ set array_top $drain_edge(1)
 set array_bottom $drain_edge(-1)
 
 # vss bus on TopMetal1 between the rows. TopMetal2 straps join the two drain buses over it, kept
-# narrower than 30 um because wider TopMetal2 needs slits (Slt.c.TM2).
+# narrower than 30 um because wider TopMetal2 needs slits (Slt.c.TM2), and 5 um apart because
+# they are wider than 5 um and run 56 um side by side (TM2.bR).
 rect metal6 $bus_left [expr {$south_y + 0.82}] $bus_right -0.82
 set strap_width [expr {($bus_right - $bus_left - ($drain_straps - 1) * $strap_gap) / $drain_straps}]
 for {set i 0} {$i < $drain_straps} {incr i} {

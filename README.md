@@ -33,8 +33,9 @@ corner's block parameters. The datasheet is doc/datasheet.md.
 Figures from one run of `bash .ci/run` on a clean clone of commit 6e3c693 (2026-12-25, with
 ../shared beside it): the chain and model benches on the drawn, extracted pa_switch and pa_bank
 with the driver, bank shifters and comparator as schematics, the search acting through d_cosim.
-No circuit has changed since that commit. "open" rows stand on signoff/pending with their reasons
-and analysis.
+Since that commit the switch's TopMetal2 drain straps were redrawn (three, 5 um apart, for
+TM2.bR), which takes 1 fF from the drain's wiring to vss; no other circuit has changed. "open"
+rows stand on signoff/pending with their reasons and analysis.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | row |
 |---|---|---|---|---|---|---|

@@ -39,7 +39,7 @@ Each design failure met while building Begzeta, with its cause and its fix. Newe
 | 33 | chain, ss_hot | No forced code had a turn-on voltage below 8 % of VDD at ss_hot (lowest 26.7 %), so code_ref has no value there. | The gate path's edges at ss_hot (99 / 107 ps, 20-80 %) are slower than the load study assumed; the load study with those edges (160 / 175 ps, 0-100 %) gives no ZVS point at X = 2.5 Rt either, and a valley only from X = 3.5 Rt. | None yet: listed on the pending list with the analysis. |
 | 34 | comparator | A thick-oxide NMOS on the gate discharging a node precharged to vlo closed the sampler well after the gate's 0.7 V crossing (sampler bench). | The HV NMOS sinks only 1.6 uA/um at a 0.7 V gate (12 uA/um at 0.9 V), and its Cgd first lifted the node above vlo. | The gate passed to ts through an HV NMOS whose gate sits at vgd, and an LV switching point on ts. |
 | 35 | comparator | In the chain the comparator said "above" at every forced code and corner; at tt its window closed ~40 ps after the gate's 0.7 V crossing, with the drain back up at ~0.2 V. | The window's close followed ts through a NOR whose pull-down grew with the gate's slow rise (~20 mV/ps), and at ss the window barely opened before ts rose. | ts lifted by one NMOS gate-source drop before the window's NMOS, closing +18 to +22 ps after the crossing at tt and ff_cold; the window at ss_cold still does not open (open item). |
-| 36 | pa_switch layout | DRC Slt.c.TM2 on a 64 um TopMetal2 sheet over both drain buses; M2.e and M2.c1 at the stripe ends. | TopMetal2 wider than 30 um needs slots; wide parallel Metal2 needs 0.24 um; Metal2 must pass a via by 0.05 um at its end. | Five 10.9 um TopMetal2 straps; stripes ended 0.17 um inside the fingers; shorter Via1 columns. |
+| 36 | pa_switch layout | DRC Slt.c.TM2 on a 64 um TopMetal2 sheet over both drain buses; M2.e and M2.c1 at the stripe ends. | TopMetal2 wider than 30 um needs slots; wide parallel Metal2 needs 0.24 um; Metal2 must pass a via by 0.05 um at its end. | Five 10.9 um TopMetal2 straps (three since entry 63); stripes ended 0.17 um inside the fingers; shorter Via1 columns. |
 | 37 | bench | A power vector named like a node shadowed it (v(pg) printed power); B-source expressions misread a parameter named T; `>` in `let` wrote a file. | ngspice's name spaces overlap; `>` is a redirection in control lines. | Distinct names for vectors; `gt` in `let`. |
 | 38 | comparator | A two-stage close (a small ratioed node, then two inverters to sg) added 40 to 70 ps; a current comparator against a PMOS mirror never settled; a resistor lift opened the window at ss_cold but closed it late everywhere and left xon low on the offset bench. | LV inverters at fan-out ~9 take ~70 ps here; the mirror's diode node recovers slowly in subthreshold; the resistor lift's node settles over ~14 LO cycles. | Dropped; the diode lift kept. |
 | 39 | comparator | Replaying one chain period into the comparator alone gave sampling instants 6 to 12 ps early against the full chain. | Eight replayed cycles are shorter than the lift node's settling, and an ideal copy of the gate skips the sense device's load. | Only full-chain forced-code runs are used as figures. |
@@ -66,3 +66,4 @@ Each design failure met while building Begzeta, with its cause and its fix. Newe
 | 60 | comparator | A 1 um x 1 um StrongARM tail gave 4.3 mV of offset sigma, but an input within 1 mV of the trip was not decided within clk's 3.3 ns high half at ss_cold and ss_hot (offset bench, nominal sample). | The tail's few uA also feed the latch's regeneration. | 2 um x 0.25 um: 6.18 mV, decided within 2.0 ns at ss. |
 | 61 | planted fault | With the bisection voiding its run when it found no trip, signoff's faults check did not count the swapped input pair as caught: the offset row went from a value to no value, not from pass to fail (clean-clone CI run of 1e1cea3). | An inverted comparator still has the same spread of trip points, so no honest offset figure fails the sigma row; the fault is one of polarity. | The bench prints trip_found (0 when every trial read one way, with no offset), the project row cmp_trip asks for 1 at each corner's nominal sample, and the fault is aimed at it. |
 | 62 | CI | In a clean-clone CI run of 4cfbb53 the model bench did not finish inside its 30 minutes at any corner, so model_pout and model_von gave no value (their block runs were still running; ~25 minutes in the run of 1e1cea3). | Its runs are niced below the chain's search and forced-code runs and share 8 cores with them; the chain took 96 minutes of wall there against 77 before. | The model bench's time-out is 60 minutes. |
+| 63 | pa_switch layout | The five 10.5 um TopMetal2 straps over the vss bus, 56 um long side by side, stood 2.4 um apart, against 5.0 um for TopMetal2 lines wider than 5 um over a parallel run of more than 50 um (TM2.bR). The pa_switch configuration's DRC passed the layout. | The straps were spaced for TM2.b (2.0 um) only. The kit deck's TM2.bR step reports nothing on that layout: run here with the kit's run_drc.py at its defaults, it gave no TM2.bR marker, while a KLayout space check of TopMetal2 at 5 um with a projection over 50 um gave 4. | Three 17.38 um straps 5.0 um apart, 52.1 um of TopMetal2 across the bus against 52.5 um; drain-to-vss wiring 162.5 fF against 163.5 fF (pa_switch configuration, extracted). |
