@@ -30,27 +30,26 @@ corner's block parameters. The datasheet is doc/datasheet.md.
 
 ## Results
 
-Figures from one run of `bash .ci/run` on a clean clone of commit 6e3c693 (2026-12-25, with
+Figures from one run of `bash .ci/run` on a clean clone of commit f567eb3 (2026-12-26, with
 ../shared beside it): the chain and model benches on the drawn, extracted pa_switch and pa_bank
 with the driver, bank shifters and comparator as schematics, the search acting through d_cosim.
-Since that commit the switch's TopMetal2 drain straps were redrawn (three, 5 um apart, for
-TM2.bR), which takes 1 fF from the drain's wiring to vss; no other circuit has changed. "open"
-rows stand on signoff/pending with their reasons and analysis.
+No circuit has changed since that commit. "open" rows stand on signoff/pending with their
+reasons and analysis.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| Pout after the search | 8.10 dBm | 5.44 dBm | 3.18 dBm | 10.88 dBm | >= 8 dBm | function_tt met; pout open at ss, at vdd 0.72 V and where vgd is not paired with vlo (below) |
+| Pout after the search | 8.09 dBm | 5.44 dBm | 3.18 dBm | 10.88 dBm | >= 8 dBm | function_tt met; pout open at ss, at vdd 0.72 V and where vgd is not paired with vlo (below) |
 | overall efficiency | 6.4 % | 5.2 % | 3.3 % | 9.1 % | >= 22 % | efficiency, open (out of reach) |
 | drain efficiency | 38.0 % | 28.7 % | 22.9 % | 48.4 % | 45 % at tt (stretch) | drain_eff, printed |
 | DC power, all rails (vgd + vlo) | 100.2 mW (38.4 + 44.9) | 67.5 mW | 64.0 mW | 134.5 mW | <= 60 mW at tt | pdc, open |
 | peak drain voltage during a burst, every run | 2.42 V | 1.95 V | 1.70 V | 2.93 V | <= 3.6 V | vds_peak, met in a burst; a burst end rings higher (below) |
-| turn-on voltage after the search | 6.3 % | 12.1 % | 31.9 % | 8.5 % | <= 15 % | von_trim, open at ss_hot and with vlo low against vgd (below) |
-| turn-on voltage at code 8 | 13.9 % | 40.0 % | 39.5 % | 14.7 % | printed | von_mid |
+| turn-on voltage after the search | 6.3 % | 12.0 % | 31.9 % | 8.5 % | <= 15 % | von_trim, open at ss_hot and with vlo low against vgd (below) |
+| turn-on voltage at code 8 | 13.9 % | 39.9 % | 39.4 % | 14.6 % | printed | von_mid |
 | code_ref / searched code | 4 / 0 | none / 0 | none / 0 | none / 0 | within 1 LSB | code_error, open |
 | sampling skew | +20.8 ps | no close | -7.1 ps | +19.2 ps | +-5 ps (budget) | - |
-| Cd with wiring / literal C1 | 604 / 209 fF: 2.89 | 612 / 140 fF: 4.37 | 615 / 83 fF: 7.38 | 594 / 328 fF: 1.81 | <= 0.5 | cd_share, open (out of reach) |
+| Cd with wiring / literal C1 | 603 / 209 fF: 2.88 | 611 / 140 fF: 4.37 | 614 / 83 fF: 7.37 | 594 / 328 fF: 1.81 | <= 0.5 | cd_share, open (out of reach) |
 | model against transistors, Pout, worst of codes 4, 8, 12 | 0.09 dB | 0.55 dB | 0.66 dB | 0.08 dB | <= 0.5 dB | model_pout, open at ss |
-| model against transistors, turn-on voltage | 4.2 | 5.8 | 12.3 | 4.7 points of VDD | <= 5 | model_von (project), open at ss |
+| model against transistors, turn-on voltage | 4.2 | 5.8 | 12.3 | 4.6 points of VDD | <= 5 | model_von (project), open at ss |
 | comparator offset, sigma of 30 fixed-seed samples | 6.18 mV | - | - | - | <= 10 mV | offset, met |
 | vdd current with vlo absent (power-up bench) | 67 to 173 mA over the corners | | | | <= 100 uA | powerup_ivdd, open |
 
@@ -68,7 +67,7 @@ the switched bank 15.5 at ss_hot, extracted).
 In the forced-code runs the comparator reads "below" only at code 0 at tt (and once of three
 decisions at code 1) and "above" at every other code and corner; its window closes ~20 ps late at
 tt and ff_cold and does not open at ss_cold. The search therefore ends at code 0, which at tt still
-gives 8.10 dBm, so function_tt is met on the extracted core. Why the open rows are out of reach is
+gives 8.09 dBm, so function_tt is met on the extracted core. Why the open rows are out of reach is
 in the design notes and the attempts records. The datasheet (doc/datasheet.md) gives the curves.
 
 The corners move vlo and vgd together, and the figures hold only for those pairings: the gate
@@ -76,12 +75,12 @@ path's pull-up is driven from vlo while its source is at vgd (the level shifter 
 vlo high against vgd the gate's duty collapses and Pout falls below 8 dBm, and with vlo low against
 vgd the switch turns on hard and von_trim fails, at typical process too; the chain bench has not
 been run at these pairings. Pout also fails at vdd 0.72 V at typical process, since it goes with
-VDD squared and tt is 0.10 dB above the limit at 0.80 V. The peak drain voltage is that of a
+VDD squared and tt is 0.09 dB above the limit at 0.80 V. The peak drain voltage is that of a
 running burst: a burst end (en is asynchronous to lo) that cuts a gate pulse short rings the drain
 higher, close to the 3.6 V limit at ff_cold, and no bench runs a burst end.
 
-CI time: the run of 6e3c693 took 6778 s of wall and 44,019 CPU-s on 8 cores (begzeta.toml alone
-6671 s, 43,800 CPU-s), close to CI's two hours and far above the 12,000 CPU-s that a 2-core
+CI time: the run of f567eb3 took 6919 s of wall and 43,368 CPU-s on 8 cores (begzeta.toml alone
+6821 s, 43,169 CPU-s), close to CI's two hours and far above the 12,000 CPU-s that a 2-core
 machine needs to finish inside them.
 
 ![chain waveforms](doc/chain_tt.png)

@@ -91,7 +91,7 @@ schematic; design notes, section Crossings) and Pout falls below 8 dBm, at typic
 vlo low against vgd (vlo 1.08 V, vgd 1.80 V) the gate stays high for most of the period and the
 switch turns on with the drain well above the turn-on voltage limit (hard switching), so von_trim
 fails, at typical process too. The chain testbench has not been run at these pairings. Pout also
-fails at vdd 0.72 V at typical process: it goes with VDD squared, and at tt it is 0.10 dB above the
+fails at vdd 0.72 V at typical process: it goes with VDD squared, and at tt it is 0.09 dB above the
 limit at 0.80 V (run A), where 0.72 V takes about 0.9 dB away (20 log(0.80/0.72)).
 
 ## Trim sequence
@@ -124,32 +124,32 @@ gate is held low by the pull-down.
 ## Electrical characteristics
 
 Unless a row says otherwise, the figures come from the chain testbench in one CI run on a clean
-clone of commit 6e3c693 (run A below). In that run pa_switch and pa_bank were simulated as extracted
+clone of commit f567eb3 (run A below). In that run pa_switch and pa_bank were simulated as extracted
 layout, the driver, the bank-bit shifters and the comparator as schematics, and the search acted
 through ngspice's d_cosim. Every figure is at the searched code unless a row names a code. Min and
 max are over the four corners, with the corner in parentheses.
 
 | parameter | min | typical (tt) | max | unit | limit | run |
 |---|---|---|---|---|---|---|
-| Pout into 50 ohm after the search | 3.18 (ss_hot) | 8.10 | 10.88 (ff_cold) | dBm | >= 8 | A |
+| Pout into 50 ohm after the search | 3.18 (ss_hot) | 8.09 | 10.88 (ff_cold) | dBm | >= 8 | A |
 | overall efficiency, every rail | 3.3 (ss_hot) | 6.4 | 9.1 (ff_cold) | % | >= 22 | A |
 | drain efficiency | 22.9 (ss_hot) | 38.0 | 48.4 (ff_cold) | % | 45 at tt (stretch) | A |
 | DC power, every rail | 64.0 (ss_hot) | 100.2 | 134.5 (ff_cold) | mW | <= 60 at tt | A |
 | DC power from vgd and vlo | | 38.4 + 44.9 | | mW | | A |
 | peak drain voltage during a burst, every code and the search | 1.70 (ss_hot) | 2.42 | 2.93 (ff_cold) | V | <= 3.6 | A |
 | turn-on voltage after the search | 6.3 (tt) | 6.3 | 31.9 (ss_hot) | % of VDD | <= 15 | A |
-| turn-on voltage at code 8 | 13.9 (tt) | 13.9 | 40.0 (ss_cold) | % of VDD | | A |
+| turn-on voltage at code 8 | 13.9 (tt) | 13.9 | 39.9 (ss_cold) | % of VDD | | A |
 | searched code | 0 | 0 | 0 | | | A |
 | largest code below 8 % of VDD (code_ref) | | 4 | | | | A |
 | sampling skew, window closing minus turn-on | -7.1 (ss_hot) | +20.8 | +20.8 (tt) | ps | | A |
-| switch drain capacitance with wiring over C1 | 1.81 (ff_cold) | 2.89 | 7.38 (ss_hot) | | <= 0.5 | A |
+| switch drain capacitance with wiring over C1 | 1.81 (ff_cold) | 2.88 | 7.37 (ss_hot) | | <= 0.5 | A |
 | comparator offset, sigma of 30 fixed-seed samples | | 6.18 | | mV | <= 10 | A, comparator testbench |
 | vdd current with vlo absent | 67 | | 173 | mA | <= 0.1 | A, power-up testbench |
 | switch on-resistance (tt and ss_hot only) | | 2.68 | 4.41 (ss_hot) | ohm | | pa_switch configuration, extracted, run A |
 | Q of the switched bank | 15.5 (ss_hot) | | | | | pa_bank configuration, extracted, run A |
 
 At ss_cold, ss_hot and ff_cold no forced code brings the turn-on voltage below 8 % of VDD (lowest
-12.0, 31.0 and 8.05 %), so code_ref has no value there. At ss_cold the comparator's window never
+12.0, 31.0 and 8.24 %), so code_ref has no value there. At ss_cold the comparator's window never
 opens, so no skew is given for that corner.
 
 The peak drain voltage is that of a running burst: en stays high to the end of every run. en is
@@ -157,7 +157,7 @@ asynchronous to lo, and a burst end that cuts a gate pulse short, while the chok
 current, rings the drain above its peak in the burst, close to the 3.6 V limit at ff_cold. No
 testbench runs a burst end.
 
-Run A: `bash .ci/run` on a clean clone of commit 6e3c693, 6778 s of wall time on 8 cores. The
+Run A: `bash .ci/run` on a clean clone of commit f567eb3, 6919 s of wall time on 8 cores. The
 comparator testbench drives the comparator with the window edges that the core gives, fitted to the
 chain at tt, and finds each sample's trip by bisection to 0.25 mV. The chain testbench runs 16
 forced-code runs of 64 LO cycles and one search run of 770 LO cycles at each corner, and takes its
@@ -223,9 +223,11 @@ no efficiency at a forced code, so efficiency against code is shown from the mod
 
 The curves are written by `python3 -m measure.datasheet` (`make datasheet`) from a signoff run
 folder and the model's sweep, and name the run that made them: the code curves and the waveforms
-come from run A (transistors, extracted switch and bank) and `make sweep` on the same circuit
-(model, block runs at 0, 27 and 85 C); the band curve from run B, which used the comparator before
-its second hold nodes were gated by clk.
+come from the clean-clone CI run of 6e3c693 (transistors, extracted switch and bank) and `make
+sweep` on the same circuit (model, block runs at 0, 27 and 85 C), before the switch's drain straps
+were redrawn with 1 fF less wiring to vss; the printed figures of that run and of run A differ by at
+most 0.2 points of VDD in turn-on voltage and about 0.01 dB in Pout. The band curve is from run B,
+which used the comparator before its second hold nodes were gated by clk.
 
 ## Layout
 
@@ -242,12 +244,12 @@ attempts records give each attempt with its run and best figure.
 
 | row | limit | best figure | analysis |
 |---|---|---|---|
-| pout | >= 8 dBm at every corner | 8.10 dBm at tt, 10.88 at ff_cold, 5.44 at ss_cold, 3.18 at ss_hot (run A) | The 1000 um switch is bounded by the DC power at tt, and the gate path's slow edges at ss (99/107 ps) leave no zero-voltage point at ss_hot. Also missed at typical process at vdd 0.72 V, and with vlo high against vgd, where the gate's duty collapses (operating conditions). |
+| pout | >= 8 dBm at every corner | 8.09 dBm at tt, 10.88 at ff_cold, 5.44 at ss_cold, 3.18 at ss_hot (run A) | The 1000 um switch is bounded by the DC power at tt, and the gate path's slow edges at ss (99/107 ps) leave no zero-voltage point at ss_hot. Also missed at typical process at vdd 0.72 V, and with vlo high against vgd, where the gate's duty collapses (operating conditions). |
 | efficiency | >= 22 % at every corner | 9.1 % at ff_cold, 6.4 % at tt (run A); 25.4 % at 5.10 dBm with a resonant gate (study, ideal sources) | A hard-switched gate path costs 2.5 to 5 times Cg*vgd^2*f of the switch, about 83 mW at tt, where 22 % needs about one such unit. Out of reach after three recorded attempts. |
 | von_trim | <= 15 % of VDD at every corner | 31.9 % at ss_hot (run A) | No forced code switches below 8 % of VDD at ss_hot (lowest 31.0 %), and the comparator reads "above" at every code. Also missed at typical process with vlo low against vgd, where the switch turns on hard (operating conditions). |
 | code_error | <= 1 LSB | 4 LSB at tt (code_ref 4, searched 0; run A) | The comparator's window closes 19 to 21 ps late at tt and ff_cold and never opens at ss_cold, so the comparator reads "above" at every code but code 0 at tt and the search ends at code 0. A track-and-hold closed by the gate brought the skew to +1.6 to +5.4 ps but broke the offset row. |
 | pdc | <= 60 mW at tt | 100.2 mW (run A) | 83.3 mW goes into the gate path, the only one found that switches at every corner. Two redesigns found a floor of about 2.5 times Cg*vgd^2*f (43 mW) beside 17 mW of drain power. |
-| cd_share | <= 0.5 | 1.81 at ff_cold, 2.89 at tt (run A) | (Ron/R)(Cd/C1) is fixed by w*Ron*Cd of the thick-oxide switch; 300 to 400 um switches reach 1.4 to 1.5 at 4 to 5 dBm. Out of reach after three recorded attempts. |
+| cd_share | <= 0.5 | 1.81 at ff_cold, 2.88 at tt (run A) | (Ron/R)(Cd/C1) is fixed by w*Ron*Cd of the thick-oxide switch; 300 to 400 um switches reach 1.4 to 1.5 at 4 to 5 dBm. Out of reach after three recorded attempts. |
 | powerup_ivdd | <= 100 uA | 67 to 173 mA (run A) | With vlo absent the pull-up is on. A header in the pull-up's supply met the row but cost about 4 dB of Pout at ss; a capacitor-coupled pull-up gate held by a vgd-powered detector met it but the gate's level settled over more than 100 LO cycles. The supply order above avoids the state. |
 | model_pout | <= 0.5 dB at every corner | 0.09 dB at tt, 0.08 at ff_cold, 0.55 at ss_cold, 0.66 at ss_hot (run C) | The model's trapezoidal gate misses the switch's slow and lagging turn-off at ss, so the model reads high there. Two recorded attempts. |
 | model_von (project row) | <= 5 points of VDD | 4.3 at tt, 4.5 at ff_cold, 5.8 at ss_cold, 12.3 at ss_hot (run C) | The same cause as model_pout. |

@@ -74,7 +74,7 @@ pdc). The row is out of reach with this architecture; the resonant gate (attempt
 efficiency) or the specification's later cascoded switch are the ways past it.
 
 The row is missed at typical process too, outside the corner table's pairings. At vdd 0.72 V it
-loses about 0.9 dB against the 0.10 dB by which tt meets it at 0.80 V, since Pout goes with VDD
+loses about 0.9 dB against the 0.09 dB by which tt meets it at 0.80 V, since Pout goes with VDD
 squared. With vlo high against vgd the gate's duty collapses, because the pull-up is driven from
 vlo while its source is at vgd (attempts record for lvlshift). The chain bench has not been run at
 either.
