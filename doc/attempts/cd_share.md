@@ -27,4 +27,4 @@ um, against a C1 of ~0.25 pF at 7.7 mW and 0.8 V.
 ## Attempt 3: 1000 um switch, RF-choke load, drawn bank
 
 - Run: `signoff run signoff/begzeta.toml`, chain at every corner.
-- Best figure: 1.81 at ff_cold, 2.88 at tt (Cd 603 fF with the drawn switch's wiring, C1 209 fF), 4.37 at ss_cold, 7.37 at ss_hot (CI run on a clean clone).
+- Best figure: 1.81 at ff_cold, 2.88 at tt (Cd 603 fF with the drawn switch's wiring, C1 209 fF), 4.37 at ss_cold, 7.37 at ss_hot (CI run on a clean clone of f567eb3, extracted switch and bank).

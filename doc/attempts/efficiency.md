@@ -20,7 +20,7 @@ lower still (~4 mW). So no hard-switched gate path reaches the row; a resonant g
 ## Attempt 2: RF-choke load, re-sized bank, the same gate path
 
 - Run: `signoff run signoff/begzeta.toml`, chain at every corner (schematic, drawn bank extracted).
-- Best figure: 6.4 % at tt, 5.2 % at ss_cold, 3.3 % at ss_hot, 9.1 % at ff_cold (CI run on a clean clone; pdc 100.2 mW at tt, of it 38.4 mW vgd and 44.9 mW vlo).
+- Best figure: 6.4 % at tt, 5.2 % at ss_cold, 3.3 % at ss_hot, 9.1 % at ff_cold (CI run on a clean clone of f567eb3, extracted switch and bank; pdc 100.2 mW at tt, of it 38.4 mW vgd and 44.9 mW vlo).
 
 ## Attempt 3: resonant gate (study)
 
